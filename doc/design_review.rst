@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, each working concrete
+cases through it (headroom, range, stability and start-up at the worst
+corner, the logic's sequences, CPU time). A second reading added R13 and
+R14. The table keeps each finding with its failing case, how the design
+answers it, and the run or test that shows the answer. Where that run is
+not built yet, the row says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - c1 and b1 follow 1/(R C1) while a2 and b2 are capacitor ratios, so
+       RC x0.78 at fast_hot takes a2 b1/b2 from 0.5 to 0.64, costs 3 dB of
+       SQNR and pushes v1 and v2 to +-0.45 V a side.
+     - serious
+     - Nominal ratio 0.444 (c1 = b1 = 2/9, C1 = 5.493 pF), centred on the
+       RC spread. Swing budgets of +-0.45 V a side. The model reads the
+       corner's Rin, Rdac and C1 and clips both OTA outputs.
+     - Model bench at every corner (not built yet, pending).
+   * - R2
+     - Reading v(o1)/v(s1) with the loop closed measures C1's coupling, so
+       a 38 MHz OTA reads 72 to 97 MHz and passes.
+     - fatal
+     - OTA gates on their own ports (a1, a2), joined to s1 and s2 at the
+       top level. UGBW is read from v(o1)/v(a1) with the loop broken at a1,
+       margins by Tian's double injection at the break.
+     - ``tests/test_loop_macro.py`` runs the loop measurement (injection,
+       ``wrdata`` files and ``benches/loop_post.py``) on a linear two-stage
+       OTA macro and holds it to the solved circuit within 5 % and 3
+       degrees.
+   * - R3
+     - int2_loop with frozen switches has no operating point, so its
+       margins come from an amplifier at a rail.
+     - fatal
+     - A clocked transient settles the CMFB first, then 1 Gohm bench
+       resistors hold the summing and CMFB nodes at their settled values
+       for the AC runs.
+     - int2_loop prints the output CM before and after, and the post
+       script withholds the margins when they differ by more than 50 mV.
+   * - R4
+     - From an operating point OTA1 starts at a rail, and 16 clocks leave
+       up to 0.007 FS of error at slow_cold.
+     - serious
+     - ``rst`` with a two-stage synchroniser released on a falling edge
+       shorts C1 and Ci2, presets the CMFB capacitors, clears the latches
+       and parks the DAC at vcm.
+     - dc applies reset first. A dc run at slow_cold without reset is
+       recorded in the design notes.
+   * - R5
+     - No corner budget for OTA1's UGBW. At ss and 85 C a weak-inversion
+       pair on a strong-inversion bias gives 58.7 MHz from a 90 MHz design.
+     - serious
+     - Constant-gm bias in the pair's inversion region, MIM Miller
+       capacitor, tt target of 95 MHz, sizing at ss, 1.62 V, 85 C.
+     - int1_loop at every corner at -40 and 85 C.
+   * - R6
+     - Regular-Vt PMOS has no headroom at slow_cold and 1.62 V.
+     - serious
+     - NMOS lvt input pair with lvt PMOS in OTA1. Every switch passing vcm,
+       v1 or vrefp is an lvt transmission gate or lvt PMOS.
+     - dc and loop_delay at slow_cold. Each switch's Ron at slow_cold is
+       written beside the device.
+   * - R7
+     - Bench source impedances were left out of the DC budget. 1 kohm at a
+       reference costs 5 % of gain.
+     - minor
+     - Benches drive inputs, references and clock through 50 ohm, with the
+       references decoupled on the bench.
+     - dc prints ``vrefp_droop_mv`` and ``vrefn_droop_mv``.
+   * - R8
+     - Budget arithmetic (jitter total, noise sum, OTA1 noise gain of 3).
+     - minor
+     - Budgets restated.
+     - int1_noise at every corner at 85 C. dc mismatch samples.
+   * - R9
+     - The sample margin was set against ``rzw`` instead of the DAC node.
+     - minor
+     - The margin runs from the DAC node's 50 % point to the fall of p1e.
+     - loop_delay prints ``sample_margin_ns`` for both decisions.
+   * - R10
+     - bias_startup's bar of 2 uA passes even if the start-up leg stays on.
+     - minor
+     - None in the limits. The bench also prints the start-up leg current.
+     - bias_startup prints ``startup_leg_ua``. The design notes record it.
+   * - R11
+     - No bench covers overload and recovery.
+     - minor
+     - The model reports the maximum stable input and the recovery.
+     - Model run outside CI (not built yet, pending).
+   * - R12
+     - A dc run takes minutes of CPU, and a fault aimed at dc repeats it at
+       every corner.
+     - minor
+     - Faults aim at short benches, and dc saves few nodes.
+     - CI log of each landing. The design notes record the CPU time of one
+       dc run per corner.
+   * - R13
+     - Common-mode injection at a1 meets the path from the outputs through
+       C1 to the input pair, not the CMFB loop, which never passes a1. A
+       CMFB with 10 degrees of margin can read above 45.
+     - serious
+     - The CMFB control node of each OTA is split into two ports (cm1o and
+       cm1i, cm2o and cm2i) joined at the top level, and cm_pm_deg is taken
+       by injection there with the differential loop closed.
+     - int1_loop and int2_loop inject at the CMFB break.
+   * - R14
+     - Breaking the loop at a1 leaves OTA1's own gate capacitance off s1,
+       so the output pole moves up and the UGBW reads about 12 % high.
+     - serious
+     - For ugbw_mhz, s1p and s1n also carry the gates of a second,
+       identically biased OTA1.
+     - int1_loop's ugbw measurement includes the second int1.

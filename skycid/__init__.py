@@ -1,0 +1,1 @@
+"""SKYCID loop transform, modulator measurements and kit helpers."""

@@ -1,0 +1,26 @@
+* SKYCID bias generator, constant-gm core on res_high_po with start-up
+
+.subckt bias ib1 ib2 vdd vss
+
+* core mirror
+XM3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1  $ lvt for headroom at slow_cold
+XM4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1  $ matched to XM3
+
+* beta multiplier
+XM1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=7.98 as=7.98 pd=55.58 ps=55.58 nf=1  $ same current density as the OTA1 pair
+XM2A vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=7.98 as=7.98 pd=55.58 ps=55.58 nf=1  $ K = 4 units
+XM2B vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=7.98 as=7.98 pd=55.58 ps=55.58 nf=1  $ K = 4 units
+XM2C vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=7.98 as=7.98 pd=55.58 ps=55.58 nf=1  $ K = 4 units
+XM2D vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=7.98 as=7.98 pd=55.58 ps=55.58 nf=1  $ K = 4 units
+XRS rs vss vss sky130_fd_pr__res_high_po w=2 l=40  $ 6.5 kohm, 10 uA at tt
+
+* start-up
+XMS1 st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1  $ weak pull-up, sub-uA leg
+XMS2 st vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=7.98 as=7.98 pd=55.58 ps=55.58 nf=1  $ copy of XM1, beats XMS1 once running
+XMS3 vbp st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1  $ kicks vbp low while st is high
+
+* outputs
+XMO1 ib1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=7.98 as=7.98 pd=55.58 ps=55.58 nf=1  $ 1:1 with XM1
+XMO2 ib2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=7.98 as=7.98 pd=55.58 ps=55.58 nf=1  $ 1:1 with XM1
+
+.ends

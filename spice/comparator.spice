@@ -1,0 +1,141 @@
+* SKYCID comparator, decision flip-flop, RZ window and reset synchroniser
+
+.subckt cmp_inv a y vdd vss wn=0.65 wp=1.95
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1 $ sized per instance
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1 $ 3x NMOS for slow_cold pull-up
+.ends
+
+.subckt cmp_nand2 a b y vdd vss wn=1.3 wp=1.95
+XMN1 y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1 $ 2x for series stack
+XMN2 n1 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1 $ 2x for series stack
+XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1 $ matches inverter pull-up
+XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1 $ matches inverter pull-up
+.ends
+
+.subckt cmp_nand3 a b c y vdd vss wn=1.95 wp=1.95
+XMN1 y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1 $ 3x for series stack
+XMN2 n1 b n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1 $ 3x for series stack
+XMN3 n2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1 $ 3x for series stack
+XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1 $ matches inverter pull-up
+XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1 $ matches inverter pull-up
+XMP3 y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1 $ matches inverter pull-up
+.ends
+
+.subckt cmp_nor2 a b y vdd vss wn=0.65 wp=3.9
+XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1 $ matches inverter pull-down
+XMN2 y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1 $ matches inverter pull-down
+XMP1 n1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1 $ 2x for series stack
+XMP2 y b n1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1 $ 2x for series stack
+.ends
+
+.subckt cmp_tg a y gn gp vdd vss
+XMN a gn y vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nf=1 $ drives one gate input
+XMP a gp y vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 nf=1 $ drives one gate input
+.ends
+
+* Falling-edge flip-flop, cleared while rst is high
+.subckt cmp_dffr dat ck ckb rst rstb q qb vdd vss
+Xtm dat ma ck ckb vdd vss cmp_tg
+Xm1 ma rstb mb vdd vss cmp_nand2
+Xm2 mb mf vdd vss cmp_inv
+Xtmf mf ma ckb ck vdd vss cmp_tg
+Xts mb sa ckb ck vdd vss cmp_tg
+Xs1 sa rst q vdd vss cmp_nor2
+Xs2 q qb vdd vss cmp_inv
+Xtsf qb sa ck ckb vdd vss cmp_tg
+.ends
+
+* Falling-edge flip-flop, set while rst is high
+.subckt cmp_dffs dat ck ckb rst rstb q vdd vss
+Xtm dat ma ck ckb vdd vss cmp_tg
+Xm1 ma rst mb vdd vss cmp_nor2
+Xm2 mb mf vdd vss cmp_inv
+Xtmf mf ma ckb ck vdd vss cmp_tg
+Xts mb sa ckb ck vdd vss cmp_tg
+Xs1 sa rstb q vdd vss cmp_nand2
+Xs2 q qb vdd vss cmp_inv
+Xtsf qb sa ck ckb vdd vss cmp_tg
+.ends
+
+.subckt comparator o2p o2n clk rst dec decb d db rzw rsti vdd vss
+
+* StrongARM clock, held off during reset
+Xcs0 clk clks vdd vss cmp_inv wn=1 wp=3
+Xcs1 clks rsti cka vdd vss cmp_nor2 wn=1 wp=6
+Xcs2 cka ckab vdd vss cmp_inv wn=1 wp=3
+Xcs3 ckab cksa vdd vss cmp_inv wn=2 wp=6
+
+* StrongARM
+XMT tail cksa vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ tail, decides in under 1 ns at slow_cold
+XM1 xp o2p tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ input pair, L = 0.3 for matching, offset is shaped by the loop
+XM2 xn o2n tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ input pair, L = 0.3 for matching, offset is shaped by the loop
+XM3 outa outb xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ latch gain
+XM4 outb outa xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ latch gain
+XM5 outa outb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ latch gain
+XM6 outb outa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ latch gain
+XM7 outa cksa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ precharge within the low half
+XM8 outb cksa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ precharge within the low half
+XM9 xp cksa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ precharge within the low half
+XM10 xn cksa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ precharge within the low half
+
+* Buffer the StrongARM outputs. Driven straight, the latch loaded each side
+* by its state and gave more than 0.5 mV of hysteresis.
+Xba1 outa outab vdd vss cmp_inv
+Xba2 outab outad vdd vss cmp_inv
+Xbb1 outb outbb vdd vss cmp_inv
+Xbb2 outbb outbd vdd vss cmp_inv
+
+* SR latch, cleared during reset
+Xsr1 outad decbi vdd deci vdd vss cmp_nand3
+Xsr2 outbd deci rstib decbi vdd vss cmp_nand3
+Xdo1 decbi dec vdd vss cmp_inv wn=1 wp=3
+Xdo2 deci decb vdd vss cmp_inv wn=1 wp=3
+Cdec dec vss 10f $ wire load estimate
+Cdecb decb vss 10f $ wire load estimate
+
+* Flip-flop clocks, shared with the rzw replica
+Xck1 clk ckbf vdd vss cmp_inv wn=1 wp=3
+Xck2 ckbf ckf vdd vss cmp_inv wn=1 wp=3
+
+* Decision flip-flop
+Xff dec ckf ckbf rsti rstib q qb vdd vss cmp_dffr
+Xq1 q qx vdd vss cmp_inv
+Xq2 qx d vdd vss cmp_inv wn=1 wp=3
+Xqb1 qb qbx vdd vss cmp_inv
+Xqb2 qbx db vdd vss cmp_inv wn=1 wp=3
+Cd d vss 10f $ wire load estimate
+Cdb db vss 10f $ wire load estimate
+
+* rzw replica of the clock-to-db path. Two extra inverters put rzw 60 ps
+* behind db at fast_hot -40 C (20 ps without them), so the DAC never shows
+* the old decision.
+Xrt ckf rx vdd vss vdd vss cmp_tg
+Xr1 rx vss rn vdd vss cmp_nor2
+Xr2 rn rnb vdd vss cmp_inv
+Xr5 rnb rd1 vdd vss cmp_inv
+Xr6 rd1 rd2 vdd vss cmp_inv
+Xr3 rd2 rpx vdd vss cmp_inv
+Xr4 rpx rpre vdd vss cmp_inv wn=1 wp=3
+
+* Keep rzw low until the first decision after release. The latch opens only
+* while both clk and the replica are high, so rz moves while rzw is held low,
+* and it closes before the delayed rsti can fall at the releasing edge.
+Xze1 ckf rpre zenb vdd vss cmp_nand2
+Xze2 zenb zen vdd vss cmp_inv
+Xzd rstib rsd vdd vss cmp_inv
+Xzt rsd zla zen zenb vdd vss cmp_tg
+Xz1 zla rsti rzb vdd vss cmp_nor2
+Xz2 rzb rz vdd vss cmp_inv
+Xztf rz zla zenb zen vdd vss cmp_tg
+Xrw rpre rz rzw vdd vss cmp_nor2 wn=2 wp=12
+Crzw rzw vss 10f $ wire load estimate
+
+* Reset synchroniser
+Xrs0 rst rstrb vdd vss cmp_inv
+Xrs1 vss ckf ckbf rst rstrb s1 vdd vss cmp_dffs
+Xrs2 s1 ckf ckbf rst rstrb s2 vdd vss cmp_dffs
+Xro1 s2 s2b vdd vss cmp_inv wn=1 wp=3
+Xro2 s2b rsti vdd vss cmp_inv wn=3 wp=9
+Xro3 rsti rstib vdd vss cmp_inv
+Crsti rsti vss 30f $ wire load estimate
+.ends
