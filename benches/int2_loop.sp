@@ -14,7 +14,7 @@ crn vrefn 0 100n
 vcm vcms 0 {vcm}
 rcm vcms vcm 50
 ccm vcm 0 100n
-iib ib2 0 10u
+xbias ib1 ib2 vdd 0 bias
 
 * stage-1 outputs
 vo1p o1ps 0 {vcm+2m}
@@ -48,11 +48,16 @@ vdecb decbs 0 dc 0 pulse({vdd} 0 {0.8n} {tr} {tr} {tclk-tr} {2*tclk})
 rdec decs dec 50
 rdecb decbs decb 50
 
-* blocks, comparator input as 20 fF
+* Comparator clock. In the op and AC runs it stays low (precharge): a fired
+* StrongARM is a symmetric latch that sent the op search astray, into a
+* state of OTA2 with its outputs near vss.
+vclk clks 0 dc 0 pulse(0 {vdd} 0 {tr} {tr} {0.5*tclk-tr} {tclk})
+rclk clks clk 50
+
+* blocks, with the comparator as the load on o2
 xdut o1p o1n s2p s2n a2p a2n o2p o2n cm2o cm2i vcm rst p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdd 0 int2
 xdac dec decb p1 p1b p2 p2b vrefp vrefn vcm s2p s2n vdd 0 capdac
-clcp o2p 0 20f
-clcn o2n 0 20f
+xcmp o2p o2n clk rst cdec cdecb cd cdb crzw crsti vdd 0 comparator
 
 * loop breaks
 vtp a2p s2p dc 0 ac 0
@@ -83,26 +88,52 @@ let v2_end = v(o2p)[last] - v(o2n)[last]
 echo "settled_cm_v = $&settled_cm"
 echo "settled v2 $&v2_end s2 $&s2p_end $&s2n_end cm2o $&cm2o_end"
 
-* Junction leakage through the 1 Gohm holds moves the nodes by a few mV, so
-* the hold sources are trimmed until the op lands on the settled values.
+* The op sees the p2 state with the CMFB frozen, and OTA2's open common-mode
+* gain of about 400 turns a few mV of difference on cm2i (leakage through the
+* holds, comparator kickback in the transient) into a rail. So the s2 holds
+* are set to their settled values, the cm2o hold is found by bisection so
+* that the output CM lands on its settled value, the s2 holds are trimmed
+* for leakage, and the two steps are repeated. Values that
+* must outlive an op go through strings, because each op opens a new plot.
 alter vhp dc = s2p_end
 alter vhn dc = s2n_end
-alter vhc dc = cm2o_end
-repeat 4
-  op
-  let hp = @vhp[dc] + tran1.s2p_end - v(s2p)
-  let hn = @vhn[dc] + tran1.s2n_end - v(s2n)
-  let hc = @vhc[dc] + tran1.cm2o_end - v(cm2o)
-  alter vhp dc = hp
-  alter vhn dc = hn
-  alter vhc dc = hc
+let lo = cm2o_end - 0.15
+let hi = cm2o_end + 0.15
+set low = "$&lo"
+set high = "$&hi"
+repeat 3
+  repeat 24
+    let mid = ($low + $high) / 2
+    set middle = "$&mid"
+    alter vhc dc = $middle
+    op
+    let ocm = (v(o2p) + v(o2n)) / 2
+    if ocm > tran1.settled_cm
+      set low = "$middle"
+    else
+      set high = "$middle"
+    end
+  end
+  repeat 3
+    op
+    let hp = @vhp[dc] + tran1.s2p_end - v(s2p)
+    let hn = @vhn[dc] + tran1.s2n_end - v(s2n)
+    alter vhp dc = hp
+    alter vhn dc = hn
+  end
+  let lo = $low - 0.02
+  let hi = $high + 0.02
+  set low = "$&lo"
+  set high = "$&hi"
 end
+let mid = ($low + $high) / 2
+alter vhc dc = mid
 op
 let out_cm = (v(o2p) + v(o2n)) / 2
 let v2_op = v(o2p) - v(o2n)
-let cm2o_err = v(cm2o) - tran1.cm2o_end
+let cm2o_shift = 1e3 * (v(cm2o) - tran1.cm2o_end)
 echo "out_cm_v = $&out_cm"
-echo "op v2 $&v2_op cm2o error $&cm2o_err"
+echo "cm2o_shift_mv = $&cm2o_shift"
 
 * differential loop
 alter @vtp[acmag] = 0.5

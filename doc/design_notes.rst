@@ -65,9 +65,105 @@ Test pattern drove v2 to -1.4 V
    The decision pattern of a scratch transient had a non-zero mean. The
    pattern now alternates and v1 has zero mean.
 
+Comparator, clock generator and RZ DAC
+--------------------------------------
+
+rzw glitched after reset
+   At the first rising edge after reset, rzw rose to 0.67 V, because the
+   hold latch opened on the clock and let its input fall before the
+   replica path rose. The latch now opens on clk and the replica together,
+   and its input is rsti delayed by two inverters.
+
+vcm switch of 1.16 kohm at slow_cold, -40 C
+   Body effect turns the lvt NMOS off (Vth 0.79 V against Vgs 0.72 V), and
+   a 20 um lvt PMOS had only 0.17 V of overdrive. The PMOS is now 160 um
+   with its own 1 pF driver, giving 152 ohm.
+
+vrefn and vrefp switches above 200 ohm at slow_cold
+   The vrefn NMOS read 255 ohm at 8 um (now 18 um, 106 ohm) and the vrefp
+   lvt PMOS 186 ohm at 85 C with 40 um (now 56 um, 132 ohm).
+
+Comparator hysteresis
+   The comparator answered 0 to +0.5 mV after a 0 decision, because the
+   NAND latch loaded one StrongARM output more than the other, depending on
+   its state. Two inverters now buffer each output.
+
+Non-overlap gap of 0.28 ns at fast_hot, -40 C
+   The gap from p1 falling to p2e rising was short of 0.3 ns. A
+   long-channel pair in the feedback path gives 0.44 ns.
+
+rzw rose 18 ps after db at fast_hot, -40 C
+   The DAC could have shown the old decision for an instant. Two more
+   inverters in the replica give 64 ps, for 0.07 ns more loop delay. The
+   rzw path is therefore the replica of the flip-flop's clock-to-output
+   path plus two inverters and one gate.
+
+Whole modulator and benches
+---------------------------
+
+Operating point fell back to a transient
+   At slow_cold the operating point of the dc bench failed gmin and
+   source stepping and ngspice fell back to a transient op, which left the
+   100 nF reference decoupling part-charged. The recharge through 50 ohm
+   showed up over the whole window as 10.6 mV of vrefp droop and 0.2 mA of
+   reference current. Every block converged on its own. Raising the
+   iteration limits (``itl1=1000 itl6=500`` in ``[spice]``) lets true gmin
+   stepping converge, and the fallback note is gone from dc and
+   loop_delay.
+
+OTA2 collapsed in the int2_loop AC operating point
+   With the comparator in place as the load on o2, the int2_loop op landed
+   with the output CM at 0.17 V while cm2o sat on its settled value. The
+   CMFB of OTA2 has an open common-mode gain of about 400, and the
+   transient's last point carries the comparator's kickback, so the
+   settled cm2o was 10 to 15 mV from what the frozen p2 state needs. The
+   bench now finds the cm2o hold by bisection so that the output CM lands
+   on its settled value, trims the s2 holds for leakage, and repeats both
+   steps. The post script still withholds the margins if the output CM is
+   more than 50 mV off.
+
 Decks
 -----
 
 ``$&`` cannot read a ``.param`` inside ``.control``, and a ``while``
 counter is lost when ``op`` opens a new plot. Decks use ``let`` for such
 values and ``repeat`` for loops.
+
+Runs outside CI
+---------------
+
+These runs were made once on the schematic, from scratch copies of the
+benches, and are not repeated by CI.
+
+dc at slow_cold without reset
+   The dc bench with ``rst`` held low from the start gave means of 0.39712
+   and -0.39663 (errors 0.0029 and 0.0034 FS). The first 22 decisions at
+   +0.4 FS and 23 at -0.4 FS were all equal, since the integrators start
+   at a rail, so the 16 settling clocks are not enough without reset. With
+   reset, slow_cold gives 0.0043 FS at both inputs (``signoff run``).
+
+Common-mode injection at a1
+   Tian's common-mode injection at the a1/s1 break of int1, instead of at
+   the CMFB break, never falls through unity gain at tt, slow_cold or
+   fast_hot, so it gives no margin at all, while injection at cm1o/cm1i
+   gives 50.7 to 59.1 degrees. The common-mode rows are taken at the CMFB
+   break.
+
+Gate load on s1 in the UGBW run
+   Without the second OTA1's gates on s1, the UGBW reads 102.5, 76.2 and
+   127.7 MHz at tt, slow_cold and fast_hot (corner temperatures). With
+   them it reads 101.6, 76.5 and 125.6 MHz. The effect is below 2 % here,
+   because the output stage's pole lies well above the crossover, but the
+   bench keeps the gates so that a design with less margin is read right.
+
+Start-up leg
+   bias_startup prints the start-up leg's current after start-up. It stays
+   on by design, at 0.3 uA (slow_cold) to 0.96 uA (fast_hot, -40 C), from
+   the always-on weak pull-up that the running core overpowers.
+
+CPU time of the dc bench
+   One dc run (two transients of 7.6 us) took 9.8 minutes on one core at
+   tt when run alone (``signoff sim``). In ``signoff run``, with all eight
+   dc runs (three corners and five mismatch samples) side by side on eight
+   cores, each took 13.5 to 14.4 minutes of wall time at every corner, and
+   the whole sign-off 15.6 minutes.

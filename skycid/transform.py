@@ -1,18 +1,4 @@
-"""Exact continuous-to-discrete transform of the first integrator.
-
-The loop is designed as the discrete-time prototype
-
-    v1[n+1] = v1[n] + c1 x[n] - b1 y[n]
-    v2[n+1] = v2[n] + a2 v1[n] - b2 y[n]
-
-in full-scale units.  Stage 1 is an active-RC integrator, so c1 and b1 become
-1/(Rin C1) and 1/(Rdac C1).  We match the sampled response of the RC
-integrator to a return-to-zero DAC pulse (impulse invariance), with the pulse
-on [theta, theta + width] clock periods after the decision.  Where the pulse
-runs past the next sample, part of it lands one period late, and the
-direct-path constant returned here is the feedback that restores the
-prototype.
-"""
+"""Exact continuous-to-discrete transform of the first integrator."""
 
 from dataclasses import dataclass
 
@@ -59,6 +45,14 @@ def pulse_taps(theta, width=PULSE_WIDTH, taps=3):
 def transform(prototype=Prototype(), theta=0.5, rin=40e3, period=PERIOD,
               dac_level=DAC_LEVEL, full_scale=FULL_SCALE, width=PULSE_WIDTH):
     """Rin, Rdac and C1 for the prototype, and the direct-path constant.
+
+    The prototype is v1[n+1] = v1[n] + c1 x[n] - b1 y[n] and
+    v2[n+1] = v2[n] + a2 v1[n] - b2 y[n] in full-scale units. We match the
+    RC integrator's sampled response to the DAC pulse, which runs on
+    [theta, theta + width] periods after the decision (impulse invariance).
+    The part of the pulse that lands after the next sample reaches v1 one
+    period late, and the direct-path constant is the feedback that restores
+    the prototype. It is zero while the pulse ends by the sample.
 
     Input: a DC input x (full-scale units) drives x * full_scale across the
     differential Rin, so v1 gains c1 = period / (Rin C1) a period.

@@ -1,0 +1,44 @@
+"""The integrator and DAC passives are the ones the transform asks for."""
+
+from pathlib import Path
+
+import pytest
+
+from skycid.kit import cap_mim_m3_1, devices, res_high_po
+from skycid.transform import transform
+
+ROOT = Path(__file__).resolve().parent.parent
+ROUNDING = 0.005
+
+
+def value(path, instance, function):
+    model, params = devices(ROOT / path)[instance]
+    assert model.endswith(function.__name__)
+    return function(float(params["w"]), float(params["l"]))
+
+
+@pytest.mark.parametrize("instance", ["int1/xrinp", "int1/xrinn"])
+def test_input_resistors(instance):
+    assert value("spice/int1.spice", instance, res_high_po) == pytest.approx(transform().rin, rel=ROUNDING)
+
+
+@pytest.mark.parametrize("instance", ["int1/xc1p", "int1/xc1n"])
+def test_integrating_capacitors(instance):
+    assert value("spice/int1.spice", instance, cap_mim_m3_1) == pytest.approx(transform().c1, rel=ROUNDING)
+
+
+@pytest.mark.parametrize("instance", ["rzdac/xrp", "rzdac/xrn"])
+def test_dac_resistors(instance):
+    assert value("spice/rzdac.spice", instance, res_high_po) == pytest.approx(transform().rdac, rel=ROUNDING)
+
+
+def test_kit_formulas_on_known_sizes():
+    # 20 squares of 325 ohm plus one head, and a 10 um square MIM
+    assert res_high_po(1.0, 20.0) == pytest.approx(345.8312 / 1.1548 + 325 * 20.247 / 0.999)
+    assert cap_mim_m3_1(10.0, 10.0) == pytest.approx(2e-15 * 10.15 ** 2)
+
+
+def test_devices_reads_continuations_and_scopes(tmp_path):
+    deck = tmp_path / "a.spice"
+    deck.write_text(".subckt top a b\nXR1 a b 0 sky130_fd_pr__res_high_po\n+ w=2 l=10 $ note\n.ends\n")
+    assert devices(deck) == {"top/xr1": ("sky130_fd_pr__res_high_po", {"w": "2", "l": "10"})}
