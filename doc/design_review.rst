@@ -53,8 +53,8 @@ not built yet, the row says so and the item stands in ``signoff/pending``.
      - ``rst`` with a two-stage synchroniser released on a falling edge
        shorts C1 and Ci2, presets the CMFB capacitors, clears the latches
        and parks the DAC at vcm.
-     - dc applies reset first. A dc run at slow_cold without reset is
-       recorded in the design notes.
+     - dc applies reset first. A dc run at slow_cold without reset (design
+       notes) started with 22 equal decisions, against none with reset.
    * - R5
      - No corner budget for OTA1's UGBW. At ss and 85 C a weak-inversion
        pair on a strong-inversion bias gives 58.7 MHz from a 90 MHz design.
@@ -111,11 +111,13 @@ not built yet, the row says so and the item stands in ``signoff/pending``.
      - The CMFB control node of each OTA is split into two ports (cm1o and
        cm1i, cm2o and cm2i) joined at the top level, and cm_pm_deg is taken
        by injection there with the differential loop closed.
-     - int1_loop and int2_loop inject at the CMFB break.
+     - int1_loop and int2_loop inject at the CMFB break. Injection at a1
+       was run once and never crossed unity gain (design notes).
    * - R14
      - Breaking the loop at a1 leaves OTA1's own gate capacitance off s1,
        so the output pole moves up and the UGBW reads about 12 % high.
      - serious
      - For ugbw_mhz, s1p and s1n also carry the gates of a second,
        identically biased OTA1.
-     - int1_loop's ugbw measurement includes the second int1.
+     - int1_loop's ugbw measurement includes the second int1. The gates
+       moved the UGBW by less than 2 % in this design (design notes).

@@ -33,7 +33,30 @@ All figures below come from the schematic (no block is drawn yet), from
 `signoff/skycid.limits.toml`. The model, decimator and layout rows are open
 and listed in `signoff/pending`.
 
-RESULTS_TABLE
+The run is `signoff run signoff/skycid.toml` on the committed sources
+(SIGNOFF OPEN, 13 minutes on eight cores). Temperatures are the corner's own
+for dc, and -40 C and 85 C for the rows that state both (worst of the two
+shown).
+
+| Row (bench) | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| DC error at +0.4 / -0.4 FS (dc) | ≤ 0.03 FS | 0.0010 / 0.0014 | 0.0014 / 0.0010 | 0.0019 / 0.0019 |
+| DC error, 5 mismatch samples at tt (dc) | ≤ 0.03 FS | worst 0.0053 | | |
+| Bitstream mean at +0.4 / -0.4 FS (dc) | | 0.40096 / -0.40144 | 0.40144 / -0.40096 | 0.40192 / -0.40192 |
+| Power at 1.8 V, with reference current (dc) | ≤ 6 mW | 1.58 mW | 0.97 mW at 1.62 V | 2.54 mW at 1.98 V |
+| Clock edge to DAC 50 % point (loop_delay) | 22.0 to 26.9 ns | 25.18 to 25.22 | 25.55 to 25.57 | 24.96 to 25.03 |
+| DAC pulse end to p1e fall (loop_delay) | | ≥ 0.86 ns | ≥ 1.37 ns | ≥ 0.62 ns |
+| OTA1 UGBW in its integrator (int1_loop) | ≥ 60 MHz | 97.8 | 74.4 | 125.6 |
+| OTA1 phase margin (int1_loop) | ≥ 60° | 69.1 | 77.0 | 61.2 |
+| OTA1 common-mode margin (int1_loop) | ≥ 45° | 54.0 | 57.3 | 50.7 |
+| Input noise, 10 Hz to 160 kHz at 85 C, .noise estimate (int1_noise) | ≤ 45 µV rms | 32.5 | 34.6 | 30.3 |
+| OTA2 phase margin in p2 (int2_loop) | ≥ 60° | 77.5 | 84.4 | 73.3 |
+| OTA2 common-mode margin in p2 (int2_loop) | ≥ 45° | 77.7 | 82.5 | 76.5 |
+| Bias current 5 µs after a 1 µs and a 100 µs ramp (bias_startup) | ≥ 2 µA | 8.82 | 6.79 | 11.54 |
+
+The noise figure is an estimate from `.noise`, since ngspice has no periodic
+noise analysis. UGBW and noise are rows for the extracted layout of int1,
+which is not drawn yet, so they stand met on the schematic only.
 
 ## Sign-off
 
