@@ -48,9 +48,7 @@ vdecb decbs 0 dc 0 pulse({vdd} 0 {0.8n} {tr} {tr} {tclk-tr} {2*tclk})
 rdec decs dec 50
 rdecb decbs decb 50
 
-* Comparator clock. In the op and AC runs it stays low (precharge): a fired
-* StrongARM is a symmetric latch that sent the op search astray, into a
-* state of OTA2 with its outputs near vss.
+* comparator clock, low (precharge) in the op and AC runs
 vclk clks 0 dc 0 pulse(0 {vdd} 0 {tr} {tr} {0.5*tclk-tr} {tclk})
 rclk clks clk 50
 
@@ -93,8 +91,8 @@ echo "settled v2 $&v2_end s2 $&s2p_end $&s2n_end cm2o $&cm2o_end"
 * holds, comparator kickback in the transient) into a rail. So the s2 holds
 * are set to their settled values, the cm2o hold is found by bisection so
 * that the output CM lands on its settled value, the s2 holds are trimmed
-* for leakage, and the two steps are repeated. Values that
-* must outlive an op go through strings, because each op opens a new plot.
+* for leakage, and the two steps are repeated. Values that must outlive an
+* op go through strings, because each op opens a new plot.
 alter vhp dc = s2p_end
 alter vhn dc = s2n_end
 let lo = cm2o_end - 0.15

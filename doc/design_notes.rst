@@ -163,7 +163,8 @@ Start-up leg
 
 CPU time of the dc bench
    One dc run (two transients of 7.6 us) took 9.8 minutes on one core at
-   tt when run alone (``signoff sim``). In ``signoff run``, with all eight
-   dc runs (three corners and five mismatch samples) side by side on eight
-   cores, each took 13.5 to 14.4 minutes of wall time at every corner, and
-   the whole sign-off 15.6 minutes.
+   tt when run alone (``signoff sim``). In a CI run of ``.ci/run`` on a
+   clean clone, with all eight dc runs (three corners and five mismatch
+   samples) side by side on eight cores, the corners took 10.8 (tt), 10.7
+   (slow_cold) and 11.2 (fast_hot) minutes, and ``make check`` took 14
+   minutes in all.
