@@ -122,6 +122,29 @@ OTA2 collapsed in the int2_loop AC operating point
    steps. The post script still withholds the margins if the output CM is
    more than 50 mV off.
 
+dc bench took 30 minutes a run
+   The first dc deck ran with reltol = 1e-4 for every bench and a 0.2 ns
+   step ceiling, and one corner would take about 30 minutes of CPU (from a
+   600 ns run, scaled to the whole deck). Most of the
+   time went into device evaluation at roughly 250 time points a clock
+   period. The ceiling is now 0.5 ns and reltol stays at ngspice's 1e-3,
+   which brought a run to 9.8 minutes with the DC error still at 0.0014 FS
+   at tt.
+
+Phase margin read as 364 degrees
+   With a tenth of OTA1's Miller capacitance, the common-mode loop's phase
+   climbed past +180 degrees before the crossover, and 180 plus the phase
+   gave 364 degrees. The margin is now the distance of the phase from
+   +-180 degrees, and a loop that starts above unity gain with more than 90
+   degrees of phase gets no more margin than its distance from 180 there.
+   Tests cover both cases.
+
+Planted fault that stopped the bench
+   Swapping the inputs of OTA1's CMFB error pair drove the outputs to a
+   rail, so int1_loop gave no figure at all rather than a missed one. The
+   planted fault is instead a decimal slip in the Miller capacitor's width,
+   which int1_loop measures as a phase margin of -14.5 to -3.8 degrees.
+
 Decks
 -----
 

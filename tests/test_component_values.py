@@ -42,3 +42,12 @@ def test_devices_reads_continuations_and_scopes(tmp_path):
     deck = tmp_path / "a.spice"
     deck.write_text(".subckt top a b\nXR1 a b 0 sky130_fd_pr__res_high_po\n+ w=2 l=10 $ note\n.ends\n")
     assert devices(deck) == {"top/xr1": ("sky130_fd_pr__res_high_po", {"w": "2", "l": "10"})}
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(RuntimeError):
+        res_high_po(2.0, 245.0)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(RuntimeError):
+        cap_mim_m3_1(52.25, 52.25)
