@@ -4,7 +4,8 @@ Design review
 The plan was read by reviewers who had no part in it, each working concrete
 cases through it (headroom, range, stability and start-up at the worst
 corner, the logic's sequences, CPU time). A second reading added R13 and
-R14. The table keeps each finding with its failing case, how the design
+R14, and a third, of the crossings, the layout of int1, the model and the
+decimator, added R15 to R19. The table keeps each finding with its failing case, how the design
 answers it, and the run or test that shows the answer. Where that run is
 not built yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -121,3 +122,51 @@ not built yet, the row says so and the item stands in ``signoff/pending``.
        identically biased OTA1.
      - int1_loop's ugbw measurement includes the second int1. The gates
        moved the UGBW by less than 2 % in this design (design notes).
+   * - R15
+     - Written per half circuit, the model's outer loop is positive: stage 1
+       inverts and stage 2 adds, which the circuit undoes by crossing C1,
+       Ci2 and Cs2. Coded that way, +0.4 FS sticks the decisions at -1.
+     - serious
+     - The model is written in differential quantities (v1 = o1p - o1n,
+       v2 = o2p - o2n), where both integrators are non-inverting as in the
+       prototype, and states each sign once.
+     - A model test of +0.4 and -0.4 FS DC against the input, and the
+       model's dc_mean rows against the transistors'. The model is not
+       built yet (``signoff/pending``).
+   * - R16
+     - A 19-bit sinc3 by 64 cannot hold positive full scale: a constant
+       bs = 1 gives +2^18, which wraps to -2^18.
+     - serious
+     - 20-bit registers and data[19:0].
+     - The decimator bench's constant-one and constant-zero streams. The
+       decimator is not written yet (``signoff/pending``).
+   * - R17
+     - Once int1 is drawn, every bench simulates its extracted netlist, so
+       a planted fault in ``spice/int1.spice`` reaches no simulation and
+       passes.
+     - serious
+     - The circuit fault sits in a block that stays schematic: the bias
+       block's start-up device with its gate on vss
+       (``tests/faults/startup_gate_on_vss.patch``, caught by
+       bias_startup at -40 C). The layout fault is a patch to
+       ``layout/int1.py`` built with ``make gds``.
+     - The fault lists of ``signoff run`` on ``signoff/skycid.toml`` and
+       ``signoff/int1.toml``.
+   * - R18
+     - The crossings put each passive extreme at its milder temperature.
+       Low passives at -40 C give RC x0.737 (a2 b1/b2 = 0.603) and high
+       passives at 85 C give x1.312 (0.339), and no run visited either.
+     - serious
+     - Every crossing runs its short benches at -40 and 85 C, and the sine
+       transient at slow_fast_passives runs at -40 C. The model will run
+       at the crossings too.
+     - ``make crossings`` and ``make sine`` (``extra/crossings.toml``),
+       recorded in the design notes. The model runs are not built yet
+       (``signoff/pending``).
+   * - R19
+     - A 1024-clock transient of the whole modulator needs about 32
+       minutes of CPU, past the 30 minutes that a run may take by default,
+       so it would be killed.
+     - minor
+     - The sine bench sets ``minutes = 60``.
+     - The log of ``make sine``, recorded in the design notes.

@@ -17,14 +17,24 @@ def value(path, instance, function):
     return function(float(params["w"]), float(params["l"]))
 
 
-@pytest.mark.parametrize("instance", ["int1/xrinp", "int1/xrinn"])
-def test_input_resistors(instance):
-    assert value("spice/int1.spice", instance, res_high_po) == pytest.approx(transform().rin, rel=ROUNDING)
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_input_resistors(side):
+    total = sum(value("spice/int1.spice", f"int1/xrin{side}{unit}", res_high_po) for unit in "ab")
+    assert total == pytest.approx(transform().rin, rel=ROUNDING)
 
 
-@pytest.mark.parametrize("instance", ["int1/xc1p", "int1/xc1n"])
-def test_integrating_capacitors(instance):
-    assert value("spice/int1.spice", instance, cap_mim_m3_1) == pytest.approx(transform().c1, rel=ROUNDING)
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_input_units_are_dac_units(side):
+    # Rin is two of Rdac's units, so the ratio holds whatever the sheet and head resistance
+    dac = devices(ROOT / "spice/rzdac.spice")["rzdac/xrp"]
+    for unit in "ab":
+        assert devices(ROOT / "spice/int1.spice")[f"int1/xrin{side}{unit}"] == dac
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_integrating_capacitors(side):
+    total = sum(value("spice/int1.spice", f"int1/xc1{side}{unit}", cap_mim_m3_1) for unit in "abcd")
+    assert total == pytest.approx(transform().c1, rel=ROUNDING)
 
 
 @pytest.mark.parametrize("instance", ["rzdac/xrp", "rzdac/xrn"])
