@@ -1,5 +1,16 @@
 * int1 loop-gain runs, shared by int1_loop and int1_alone
 
+* C1 leaves v1 without a DC path, so a mismatch offset rails o1 in the op.
+* Each copy gets a servo that feeds v1 back into s1 through a 0.16 Hz pole,
+* as the modulator's loop would hold it. The nominal figures do not move.
+.subckt v1hold s1p s1n o1p o1n
+ev sense 0 o1p o1n 1
+rv sense slow 1
+cv slow 0 1
+gp s1p 0 slow 0 0.1m
+gn 0 s1n slow 0 0.1m
+.ends v1hold
+
 vdd vdd 0 {vdd}
 vrst rst 0 0
 
@@ -10,6 +21,7 @@ ccmu vcmu 0 100n
 rvipu vcmu vinpu 50
 rvinu vcmu vinnu 50
 xu vinpu vinnu s1pu s1nu a1pu a1nu o1pu o1nu cmu cmu vcmu rst ibu vdd 0 int1
+xholdu s1pu s1nu o1pu o1nu v1hold
 xsuru s1pu s1nu o1pu o1nu ibu vcmu vdd surroundings
 * The DC loop closes through 1 kH (6 Mohm at 1 kHz against 13 kohm at s1).
 * With 1 GH the sweep turned erratic above 100 MHz, so keep it moderate.
@@ -25,6 +37,7 @@ ccmw vcmw 0 100n
 rvipw vcmw vinpw 50
 rvinw vcmw vinnw 50
 xw vinpw vinnw s1pw s1nw a1pw a1nw o1pw o1nw cmw cmw vcmw rst ibw vdd 0 int1
+xholdw s1pw s1nw o1pw o1nw v1hold
 xsurw s1pw s1nw o1pw o1nw ibw vcmw vdd surroundings
 lpw s1pw a1pw 1k
 lnw s1nw a1nw 1k
@@ -38,6 +51,7 @@ ccmd vcmd 0 100n
 rvipd vcmd vinpd 50
 rvind vcmd vinnd 50
 xd vinpd vinnd s1pd s1nd a1pd a1nd o1pd o1nd cmd cmd vcmd rst ibd vdd 0 int1
+xholdd s1pd s1nd o1pd o1nd v1hold
 xsurd s1pd s1nd o1pd o1nd ibd vcmd vdd surroundings
 vtp a1pd s1pd dc 0 ac 0.5
 vtn a1nd s1nd dc 0 ac -0.5
@@ -51,6 +65,7 @@ ccmc vcmc 0 100n
 rvipc vcmc vinpc 50
 rvinc vcmc vinnc 50
 xc vinpc vinnc s1pc s1nc s1pc s1nc o1pc o1nc cmoc cmic vcmc rst ibc vdd 0 int1
+xholdc s1pc s1nc o1pc o1nc v1hold
 xsurc s1pc s1nc o1pc o1nc ibc vcmc vdd surroundings
 vtc cmic cmoc dc 0 ac 1
 itc 0 cmoc dc 0 ac 0
@@ -60,6 +75,8 @@ save v(o1pu) v(o1nu) v(a1pu) v(a1nu) v(s1pd) v(s1nd) v(a1pd) v(a1nd) i(vtp) i(vt
 op
 let out_cm = (v(o1pd) + v(o1nd))/2
 echo "out_cm_v = $&out_cm"
+let v1_op = 1e3 * (v(o1pd) - v(o1nd))
+echo "v1_op_mv = $&v1_op"
 
 * voltage injection, with the ugbw source
 ac dec 20 1k 10g

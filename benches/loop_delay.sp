@@ -47,7 +47,7 @@ Xint2 o1p o1n s2p s2n s2p s2n o2pi o2ni cm2 cm2 vcm rsti p1 p1b p1e p1eb p2 p2b 
 Xcapdac dec decb p1 p1b p2 p2b vrefp vrefn vcm s2p s2n vdd vss capdac
 
 .tran 50p 420n
-.save v(clk) v(p1) v(p2) v(p1e) v(xdac.xp) v(xdac.xn) v(o1p) v(o1n)
+.save v(clk) v(p1) v(p2) v(p1e) v(xdac.xp) v(xdac.xn) v(o1p) v(o1n) v(db) v(rzw)
 
 .control
 run
@@ -76,21 +76,27 @@ foreach k 5 6
   let tsn = -1
   let ten = -1
   let tp = -1
+  let tdb = -1
+  let trz = -1
+  let tdr = tfall - 1n
   meas tran tc when v(clk)=$&vmid rise=1 td=$&tdc
   if $k = 5
     meas tran tsp when v(xdac.xp)=$&lvlp fall=1 td=$&tds
     meas tran tep when v(xdac.xp)=$&lvlp rise=1 td=$&tde
     meas tran tsn when v(xdac.xn)=$&lvln rise=1 td=$&tds
     meas tran ten when v(xdac.xn)=$&lvln fall=1 td=$&tde
+    meas tran tdb when v(db)=$&vmid fall=1 td=$&tdr
   else
     meas tran tsp when v(xdac.xp)=$&lvlp rise=1 td=$&tds
     meas tran tep when v(xdac.xp)=$&lvlp fall=1 td=$&tde
     meas tran tsn when v(xdac.xn)=$&lvln fall=1 td=$&tds
     meas tran ten when v(xdac.xn)=$&lvln rise=1 td=$&tde
+    meas tran tdb when v(db)=$&vmid rise=1 td=$&tdr
   end
   meas tran tp when v(p1e)=$&vmid fall=1 td=$&tde
+  meas tran trz when v(rzw)=$&vmid rise=1 td=$&tdr
 
-  if tc < 0 | tsp < 0 | tep < 0 | tsn < 0 | ten < 0 | tp < 0
+  if tc < 0 | tsp < 0 | tep < 0 | tsn < 0 | ten < 0 | tp < 0 | tdb < 0 | trz < 0
     echo "error: edge $k measure failed"
     let failed = failed + 1
   else
@@ -110,8 +116,10 @@ foreach k 5 6
     end
     let delay = (ts - tc)*1e9
     let margin = (tp - te)*1e9
+    let window = (trz - tdb)*1e9
     echo "delay_ns = $&delay"
     echo "sample_margin_ns = $&margin"
+    echo "rzw_after_db_ns = $&window"
     echo "pulse_width_ns = $&width"
   end
 end

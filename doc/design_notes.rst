@@ -2,8 +2,8 @@ Design notes
 ============
 
 Each entry is a design failure met on the way: what failed, the cause and
-the fix. Figures name the run that gave them. All of them come from the
-schematic (no block is drawn yet).
+the fix. Figures name the run that gave them and say whether they come
+from the schematic or from int1's extracted layout.
 
 First integrator (OTA1)
 -----------------------
@@ -45,6 +45,84 @@ Second state in a resistive loop
    scratch swing deck fell into it at slow_cold, -40 C. int1 is safe,
    since Rin and Rdac pin s1 to vcm, but a bench that wraps OTA1 in DC
    feedback must hold the input common mode.
+
+Differential margin of 61 degrees at fast_hot, 85 C
+   The first cut met the 60 degree row with 1.2 degrees to spare, and
+   layout adds capacitance at x1 and o1. The loop gain at fast_hot, 85 C
+   lost 24 degrees to poles above the dominant one by 100 MHz, which we
+   read as the output stage's pole (gm of XM5 2.9 mS against about
+   1.4 pF on o1) at roughly twice the crossover. The output stage now runs
+   300 uA a side (30 sink units, XM5 at 264 um), the Miller capacitor is
+   1.22 pF and its zero resistor 1.28 kohm on 2.85 um poly. ``signoff sim
+   signoff/skycid.toml int1_loop`` on the schematic now gives a worst
+   margin of 72.0 degrees (fast_hot, 85 C), a worst UGBW of 71.7 MHz
+   (slow_cold, 85 C) and a worst common-mode margin of 54.7 degrees.
+
+Common-mode loop lost with a 400 uA output stage
+   A trial with 40 sink units and XM5 at 336 um (Cc still 1.03 pF) raised
+   the differential margin at fast_hot, 85 C only to 64.3 degrees, and
+   the common-mode loop peaked near 400 kHz and read -51 degrees at
+   fast_hot. We stayed at 300 uA. The extracted layout later showed the
+   same peak, whose cause there (the sinks' Cgd on a bias node shared with
+   the tails, in the entry on the extracted int1 below) fits this trial
+   too, since more sink fingers put more Cgd on vbn. We did not rerun the
+   trial.
+   The trials were runs of the int1_loop decks that ``signoff sim``
+   writes, at its three corners, with the trial netlist swapped in.
+
+Zero resistor past 1.5 kohm
+   With Rz at 1.65 and 1.88 kohm (Cc 1.32 and 1.37 pF) the zero fell
+   below the crossover and the gain flattened near unity. The UGBW at
+   fast_hot, -40 C read 183 and 219 MHz against 146 MHz now, and the
+   margin fell to 57.5 and 38 degrees. 1.28 kohm keeps the zero near the
+   output pole.
+
+Mirror currents moved when the sinks were refingered
+   Drawn as 16 fingers of 18.75 um against a 5 um reference finger, the
+   sinks and tails left the output common mode at 0.951 V at tt, 85 C,
+   against 0.911 V before. The kit's models are binned by finger width, so
+   a mirror is only as good as its fingers are alike. Every mirror of
+   XMB3, XMB5 and XMB1 now keeps its reference's finger (10 um for the
+   NMOS, 11.25 um for the PMOS), and the common mode is back at 0.911 V.
+
+Common-mode margin of 47.6 degrees on the extracted int1
+   The first extracted int1 met the 45 degree row with 2.6 degrees to
+   spare at fast_hot, 85 C, and its common-mode loop gain peaked by 5 dB
+   near 400 kHz. Deleting the 30 fF of wiring capacitance from each o1 to
+   vbn in the extracted netlist removed the peak (52.3 degrees), and so
+   did giving the tails a bias copy of their own (66.8 degrees). The
+   sinks' gate-drain capacitance carries the output common mode onto vbn,
+   and with the tails on the same node a rising output raised the tail
+   current, pulled x1 down and drove the output further up. The sinks now
+   run from their own bias node vbo (XMB4P, XMB4N from ib into the diodes
+   XMB5P, XMB5N, one of each per side), and the tails and the CMFB tail
+   keep vbn. On the schematic this alone raised the common-mode margin from
+   54.6 to 68.3 degrees at fast_hot, 85 C. ``signoff sim
+   signoff/skycid.toml int1_loop`` on the extracted int1 now gives a
+   worst common-mode margin of 65.1 degrees (fast_hot, -40 C).
+
+C1 reads 4.4 % high after extraction
+   Magic counts the met4 over the met3 bottom plate inside every MIM unit
+   as wiring capacitance, about 60 fF for a 26.05 um unit, on top of the
+   MIM device itself. On silicon the capm plate under the met4 carries the
+   met4's own potential, so this is an extraction artefact. It adds about
+   242 fF from each s1 to its o1 and 53 fF to each Miller capacitor in the
+   extracted netlist, and the benches simulate it as it is.
+
+Layout rules met while drawing
+   Neighbouring resistor segments broke rpm.2 and psdm.1 at the 0.48 um
+   poly gap, so each row of segments shares one implant window. Box
+   centres computed from returned shapes fell on 2.5 nm and broke the
+   manufacturing grid, so wiring rounds to 5 nm. Magic's own resistor cell
+   keeps the heads outside POLYRES but inside RPM, and the script follows
+   it. The 0.35 um heads first had no room for an mcon until their
+   margins came down to those of Magic's generator.
+
+UGBW after extraction
+   Layout took the slow_cold, 85 C UGBW from 70.4 MHz on the schematic to
+   66.7 MHz extracted (``signoff sim signoff/skycid.toml int1_loop``). The
+   row asks for 60 MHz. The differential margin went from 71.8 to 71.3
+   degrees at fast_hot, 85 C.
 
 Second integrator (OTA2)
 ------------------------
@@ -152,6 +230,127 @@ Decks
 counter is lost when ``op`` opens a new plot. Decks use ``let`` for such
 values and ``repeat`` for loops.
 
+Crossings, mismatch and the long sine run
+-----------------------------------------
+
+These runs come from ``extra/crossings.toml`` through ``make crossings
+SCHEMATIC=--schematic``, ``make mismatch SCHEMATIC=--schematic`` and ``make
+sine SCHEMATIC=--schematic``, so every block, int1 included, is simulated
+from its schematic. The int1 schematic is the one that its layout matches
+now. CI does not repeat them.
+
+Every row holds at the three crossings
+   loop_delay, int1_loop, int1_noise, int2_loop and bias_startup ran at
+   fast_low_supply, slow_fast_passives and fast_slow_passives, at -40 C
+   and at 85 C, and dc ran once at each crossing's own temperature. No
+   row was missed and no block stopped working, so nothing was mended.
+   The worst figure of each row and the crossing that gave it:
+
+   ==============================  =======  ===========================  ============
+   Figure (bench)                  Worst    Where                        Limit
+   ==============================  =======  ===========================  ============
+   delay_ns (loop_delay)           24.96    fast_slow_passives, -40 C    22.0 to 26.9
+   \                               25.57    slow_fast_passives, -40 C
+   sample_margin_ns (loop_delay)   0.61     fast_slow_passives, -40 C
+   rzw_after_db_ns (loop_delay)    0.060    fast_slow_passives, 85 C
+   gap_ns (loop_delay)             0.56     fast_slow_passives, -40 C
+   ugbw_mhz (int1_loop)            89.9     fast_slow_passives, 85 C     >= 60
+   pm_deg (int1_loop)              72.5     fast_low_supply, 85 C        >= 60
+   cm_pm_deg (int1_loop)           67.1     slow_fast_passives, 85 C     >= 45
+   noise_uv (int1_noise)           34.3     fast_slow_passives, 85 C     <= 45
+   pm_deg (int2_loop)              76.7     fast_slow_passives, 85 C     >= 60
+   cm_pm_deg (int2_loop)           77.9     fast_slow_passives, -40 C    >= 45
+   iref_ua (bias_startup)          8.73     fast_slow_passives, -40 C    >= 2
+   error_fs (dc)                   0.0019   slow_fast_passives, -40 C    <= 0.03
+   power_mw (dc)                   2.24     fast_slow_passives, 85 C
+   ==============================  =======  ===========================  ============
+
+   The lowest UGBW comes with high passives at 85 C, where the MIM corner
+   also enlarges OTA1's Miller capacitor. The smallest RC, which needs the
+   fastest OTA, is slow_fast_passives at -40 C, and there the UGBW is
+   106.5 MHz. int1_noise at -40 C reads 23.7 to 26.7 uV, below the 85 C
+   figures. sample_margin_ns is the time from the end of the DAC pulse to
+   p1e falling.
+
+rzw after db
+   loop_delay now prints ``rzw_after_db_ns``, the time from db crossing
+   mid-supply to rzw rising, for both decisions. It is always smaller at
+   the 0 decision, where db rises. The smallest is 60 ps at
+   fast_slow_passives, 85 C, close to the 64 ps that the two extra
+   replica inverters gave at fast_hot, -40 C.
+
+Mismatch of the loop delay
+   Thirty fixed-seed samples at tt move the loop delay by less than
+   0.04 ns (25.16 to 25.19 ns at -40 C, 25.20 to 25.23 ns at 85 C, sigma
+   below 0.01 ns). The pulse end to p1e margin spans 0.83 to 0.89 ns at
+   -40 C and 0.99 to 1.06 ns at 85 C. rzw after db at the 0 decision
+   spans 76 to 110 ps at -40 C and 74 to 97 ps at 85 C, against 97 and
+   88 ps without mismatch, so mismatch takes up to 21 ps from it. With the
+   same spread, about 40 ps of the 60 ps at fast_slow_passives would
+   remain.
+
+int1_loop railed OTA1 under mismatch
+   The first mismatch run of int1_loop read a UGBW of 38.1 MHz and a gain
+   of 36.4 dB at 1 kHz for sample 3 at -40 C, and 7 of the 30 samples lost
+   more than 10 dB of gain. The op of that sample had v1 at -1.68 V, with
+   o1p at 56 mV. C1 is the only element between o1 and s1, so in the op
+   OTA1 runs open loop and amplifies its own offset into a rail. In the
+   modulator the loop holds v1 in range instead. Each copy of int1 in
+   ``benches/int1_loop.inc`` now gets a servo that feeds v1 back into s1
+   through a 0.16 Hz pole, and the bench prints ``v1_op_mv``. An inductor
+   across C1 was tried first, but it lets s1's common mode follow o1's,
+   and the op fell into OTA1's second state with the outputs at 16 mV.
+   Without mismatch the servo changes no printed figure, at tt and the
+   three crossings on the schematic and at tt, slow_cold and fast_hot on
+   the extracted int1.
+
+Mismatch of int1's margins
+   With the servo, the 30 samples hold v1 within 0.7 mV in the op. At
+   -40 C the UGBW spans 90.6 to 127.1 MHz (sigma 9.7 MHz), the phase
+   margin 81.3 to 84.5 degrees and the common-mode margin 70.2 to 71.6
+   degrees. At 85 C they span 85.2 to 106.5 MHz (sigma 5.6 MHz), 78.2 to
+   80.0 degrees and 69.8 to 70.9 degrees. The gain at 10 MHz moves by
+   about 1 dB across the samples, so the UGBW follows OTA1's input
+   transconductance. The samples draw mismatch for the bias block and
+   OTA1's mirrors too, and both set that stage's current.
+
+OTA swing under a -6 dBFS sine
+   The sine bench runs the whole modulator for 1024 clocks after reset
+   with 0.4 V peak differential at 60 kHz (three periods in the record) at
+   slow_fast_passives, -40 C. The largest excursion from vcm was 0.349 V
+   on o1n and 0.254 V on o2n, within the 0.45 V a side that both OTAs are
+   sized for. Half of the largest v1 was 0.335 V, and of v2 0.245 V.
+   o1's common mode sat 13 mV below vcm on average, so the low side of
+   OTA1 swings furthest. A rough SNDR from the 1024 decisions, with the
+   tone fitted out and 8 bins in the band, reads 67.6 dB, and the
+   bitstream follows the tone with a gain of 1.005.
+
+The sine run needs most of its hour
+   Two sine runs took 56.6 and 59.0 minutes of CPU (56.8 and 59.2 of wall
+   time, the clock that ``minutes = 60`` counts), with six to eight other
+   simulations on the eight cores.
+   The 32 minutes expected from the dc bench's 9.8 minutes for 15.2 us
+   holds only on a quiet machine. ``make sine`` should therefore run on
+   its own. If it times out, the record can be split into two 512-clock
+   halves, each from reset, with the second tone started 1.5 periods on.
+   The extracted int1 doubles the CPU time of a whole-modulator transient
+   (see the dc entry), so the bench now allows 150 minutes. The sine run
+   was not repeated on the extracted int1.
+
+Runs of extra/crossings.toml followed int1's layout
+   The configuration includes ``signoff/skycid.toml``, so once int1 took
+   its layout there, a mismatch run simulated the extracted int1 without
+   saying so in its command. That run was dropped. The make targets now
+   draw int1 first and run its extracted netlist, and ``SCHEMATIC=--schematic``
+   runs every block from its schematic. The commands above name the one
+   they used.
+
+CPU time of dc at the crossings
+   Each of the three dc runs took 14.5 to 15.5 minutes of CPU, side by side
+   with six other simulations, against 9.8 minutes alone at tt. On a busy
+   machine both long benches take about one and a half times their time
+   alone, or more.
+
 Runs outside CI
 ---------------
 
@@ -163,7 +362,9 @@ dc at slow_cold without reset
    and -0.39663 (errors 0.0029 and 0.0034 FS). The first 22 decisions at
    +0.4 FS and 23 at -0.4 FS were all equal, since the integrators start
    at a rail, so the 16 settling clocks are not enough without reset. With
-   reset, slow_cold gives 0.0043 FS at both inputs (``signoff run``).
+   reset, the sign-off run of the first cut (``signoff run
+   signoff/skycid.toml``, schematic) gave errors of 0.0014 FS at +0.4 FS
+   and 0.0010 FS at -0.4 FS at slow_cold.
 
 Common-mode injection at a1
    Tian's common-mode injection at the a1/s1 break of int1, instead of at

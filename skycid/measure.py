@@ -4,6 +4,7 @@ import math
 import re
 
 import numpy as np
+from scipy.signal.windows import blackmanharris, hann
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
@@ -66,13 +67,6 @@ def worst(values, sense):
 
 # Spectrum
 
-def blackman_harris(length):
-    n = np.arange(length)
-    a = (0.35875, 0.48829, 0.14128, 0.01168)
-    phase = 2 * np.pi * n / length
-    return a[0] - a[1] * np.cos(phase) + a[2] * np.cos(2 * phase) - a[3] * np.cos(3 * phase)
-
-
 def sndr_db(samples, fs, band, signal_bins=4):
     """SNDR of a tone in [0, band] from a record, Blackman-Harris window.
 
@@ -86,7 +80,7 @@ def sndr_db(samples, fs, band, signal_bins=4):
     if not np.all(np.isfinite(samples)):
         raise MeasureError("record holds NaN or infinity")
     length = samples.size
-    spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * blackman_harris(length))) ** 2
+    spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * blackmanharris(length, sym=False))) ** 2
     last = int(band / fs * length)
     if last <= 2 * signal_bins + 2:
         raise MeasureError("band holds too few bins")
@@ -100,6 +94,41 @@ def sndr_db(samples, fs, band, signal_bins=4):
     if signal <= 0 or noise <= 0:
         raise MeasureError("no tone, or no noise, in band")
     return float(10 * np.log10(signal / noise))
+
+
+def fit_tone(times, samples, frequency):
+    """Offset, sine and cosine amplitudes of a tone of known frequency, by
+    least squares, with the phase taken from t = 0."""
+    times = np.asarray(times, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 16 or times.shape != samples.shape:
+        raise MeasureError("record is short or ragged")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("record holds NaN or infinity")
+    phase = 2 * np.pi * frequency * times
+    basis = np.column_stack([np.ones_like(phase), np.sin(phase), np.cos(phase)])
+    (offset, sine, cosine), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(offset), float(sine), float(cosine)
+
+
+def band_power(samples, fs, band):
+    """Power of a record between DC and `band`, from a Hann-windowed spectrum.
+
+    The DC bin is left out, so remove any offset first. Meant for short
+    records where sndr_db's signal bins would fill the band.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 256:
+        raise MeasureError("need at least 256 samples")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("record holds NaN or infinity")
+    length = samples.size
+    last = int(band / fs * length)
+    if last < 2:
+        raise MeasureError("band holds too few bins")
+    window = hann(length, sym=False)
+    spectrum = np.abs(np.fft.rfft(samples * window)) ** 2
+    return float(2 * spectrum[1:last + 1].sum() / (length * np.sum(window ** 2)))
 
 
 # ngspice output

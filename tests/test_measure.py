@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from skycid.measure import (MeasureError, phase_margin, read_figures, read_wrdata,
-                            sample_bits, sndr_db, tian_loop_gain, triangle_weights,
+from skycid.measure import (MeasureError, band_power, fit_tone, phase_margin, read_figures,
+                            read_wrdata, sample_bits, sndr_db, tian_loop_gain, triangle_weights,
                             triangular_mean, unity_gain_frequency, worst)
 
 FS = 20.48e6
@@ -95,6 +95,28 @@ def test_sndr_falls_6_db_for_half_the_tone():
 def test_sndr_rejects_short_garbled_or_silent_records(record):
     with pytest.raises(MeasureError):
         sndr_db(record, FS, BAND)
+
+
+def test_fit_tone_finds_offset_and_phase():
+    times = np.arange(1024) / FS
+    frequency = 3 * FS / 1024
+    phase = 2 * np.pi * frequency * times
+    record = 0.1 - 0.4 * np.sin(phase) + 0.2 * np.cos(phase) + 0.3 * np.sin(2 * np.pi * 300 * np.arange(1024) / 1024)
+    assert fit_tone(times, record, frequency) == pytest.approx((0.1, -0.4, 0.2), abs=1e-9)
+
+
+def test_band_power_counts_an_in_band_tone_and_not_one_outside():
+    n = np.arange(1024)
+    spur, outside = 0.01 * np.sin(2 * np.pi * 5 * n / 1024), 0.3 * np.sin(2 * np.pi * 300 * n / 1024)
+    # a coherent tone holds its power in three Hann bins, all in the band
+    assert band_power(spur + outside, FS, BAND) == pytest.approx(0.01 ** 2 / 2, rel=1e-9)
+    assert band_power(2 * spur, FS, BAND) == pytest.approx(4 * 0.01 ** 2 / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("record", [np.zeros(100), np.full(1024, np.nan)])
+def test_band_power_rejects_short_or_garbled_records(record):
+    with pytest.raises(MeasureError):
+        band_power(record, FS, BAND)
 
 
 # ngspice output

@@ -28,35 +28,65 @@ non-overlapping phases of stage 2 from the 50 % clock.
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet), from
-`signoff run signoff/skycid.toml` on the benches named, at the corners of
-`signoff/skycid.limits.toml`. The model, decimator and layout rows are open
-and listed in `signoff/pending`.
+The figures below come from `signoff run signoff/skycid.toml` on the
+committed sources, at the corners of `signoff/skycid.limits.toml`. int1 is
+drawn, and every bench that holds it simulates its extracted layout (Magic,
+capacitance only). The other blocks are schematics. Rows marked "ext." hold
+the extracted int1, rows marked "sch." hold only schematics. Temperatures
+are the corner's own for dc, and -40 C and 85 C for the rows that state both
+(worst of the two shown). The model and decimator rows are open and listed
+in `signoff/pending`.
 
-The run is `signoff run signoff/skycid.toml` on the committed sources
-(SIGNOFF OPEN, 13 minutes on eight cores). Temperatures are the corner's own
-for dc, and -40 C and 85 C for the rows that state both (worst of the two
-shown).
-
-| Row (bench) | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| DC error at +0.4 / -0.4 FS (dc) | ≤ 0.03 FS | 0.0010 / 0.0014 | 0.0014 / 0.0010 | 0.0019 / 0.0019 |
-| DC error, 5 mismatch samples at tt (dc) | ≤ 0.03 FS | worst 0.0053 | | |
-| Bitstream mean at +0.4 / -0.4 FS (dc) | | 0.40096 / -0.40144 | 0.40144 / -0.40096 | 0.40192 / -0.40192 |
-| Power at 1.8 V, with reference current (dc) | ≤ 6 mW | 1.58 mW | 0.97 mW at 1.62 V | 2.54 mW at 1.98 V |
-| Clock edge to DAC 50 % point (loop_delay) | 22.0 to 26.9 ns | 25.18 to 25.22 | 25.55 to 25.57 | 24.96 to 25.03 |
-| DAC pulse end to p1e fall (loop_delay) | | ≥ 0.86 ns | ≥ 1.37 ns | ≥ 0.62 ns |
-| OTA1 UGBW in its integrator (int1_loop) | ≥ 60 MHz | 97.8 | 74.4 | 125.6 |
-| OTA1 phase margin (int1_loop) | ≥ 60° | 69.1 | 77.0 | 61.2 |
-| OTA1 common-mode margin (int1_loop) | ≥ 45° | 54.0 | 57.3 | 50.7 |
-| Input noise, 10 Hz to 160 kHz at 85 C, .noise estimate (int1_noise) | ≤ 45 µV rms | 32.5 | 34.6 | 30.3 |
-| OTA2 phase margin in p2 (int2_loop) | ≥ 60° | 77.5 | 84.4 | 73.3 |
-| OTA2 common-mode margin in p2 (int2_loop) | ≥ 45° | 77.7 | 82.5 | 76.5 |
-| Bias current 5 µs after a 1 µs and a 100 µs ramp (bias_startup) | ≥ 2 µA | 8.82 | 6.79 | 11.54 |
+| Row (bench) | Netlist | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| DC error at +0.4 / -0.4 FS (dc) | ext. | ≤ 0.03 FS | 0.0010 / 0.0010 | 0.0014 / 0.0014 | 0.0005 / 0.0005 |
+| DC error, 5 mismatch samples at tt (dc) | ext. | ≤ 0.03 FS | worst 0.0077 | | |
+| Bitstream mean at +0.4 / -0.4 FS (dc) | ext. | | 0.40096 / -0.40096 | 0.40144 / -0.40144 | 0.40048 / -0.40048 |
+| Power at 1.8 V, with reference current (dc) | ext. | ≤ 6 mW | 1.80 mW | 1.11 mW at 1.62 V | 2.89 mW at 1.98 V |
+| Clock edge to DAC 50 % point (loop_delay) | ext. | 22.0 to 26.9 ns | 25.18 to 25.22 | 25.55 to 25.57 | 24.96 to 25.03 |
+| DAC pulse end to p1e fall (loop_delay) | ext. | | ≥ 0.86 ns | ≥ 1.37 ns | ≥ 0.62 ns |
+| rzw rise after db (loop_delay) | ext. | | ≥ 0.088 ns | ≥ 0.112 ns | ≥ 0.060 ns |
+| OTA1 UGBW in its integrator (int1_loop) | ext. | ≥ 60 MHz | 88.3 | 66.7 | 113.6 |
+| OTA1 phase margin (int1_loop) | ext. | ≥ 60° | 79.0 | 85.9 | 71.3 |
+| OTA1 common-mode margin (int1_loop) | ext. | ≥ 45° | 68.2 | 70.7 | 65.1 |
+| Input noise, 10 Hz to 160 kHz at 85 C, .noise estimate (int1_noise) | ext. | ≤ 45 µV rms | 32.5 | 34.5 | 30.3 |
+| OTA2 phase margin in p2 (int2_loop) | sch. | ≥ 60° | 77.5 | 84.4 | 73.3 |
+| OTA2 common-mode margin in p2 (int2_loop) | sch. | ≥ 45° | 77.7 | 82.5 | 76.5 |
+| Bias current 5 µs after a 1 µs and a 100 µs ramp (bias_startup) | sch. | ≥ 2 µA | 8.82 | 6.79 | 11.54 |
 
 The noise figure is an estimate from `.noise`, since ngspice has no periodic
-noise analysis. UGBW and noise are rows for the extracted layout of int1,
-which is not drawn yet, so they stand met on the schematic only.
+noise analysis. signoff's own table marks every row "met on the schematic",
+because each bench also holds schematic blocks; int1 in them is the
+extracted netlist. The run took {RUNTIME} on eight cores and ended
+SIGNOFF OPEN, with only the items of `signoff/pending` failing.
+
+### int1 layout
+
+![int1 layout](doc/int1_layout.png)
+
+`layout/int1.py` draws the first integrator (OTA1 with its CMFB, the reset
+switches, Rin and C1) with klayout.db into `build/gds/int1.gds`, 152.2 µm by
+195.6 µm. The picture is made from that GDS by `layout/render.py`
+(`make plots`). C1 sits in the middle as four rows of two 26 µm MIM units,
+interleaved P, N, N, P from the bottom, with dummy strips at both ends. The
+s1 buses run up its sides on met4 and the o1 buses on met3, each pair next to
+the capacitor it belongs to. The OTA's two halves are mirror images about the
+vertical axis, with the input quad (ABBA over BAAB, dummy fingers at each
+row end) on the axis, the NMOS in a p-tap ring and the PMOS in an n-tap ring.
+The Miller and CMFB capacitors and the sense resistors stand beside the
+array, and the Rin segments (dummy, P, N, N, P, dummy) lie along the bottom.
+
+`signoff run signoff/int1.toml` checks int1 alone: zero errors in the
+kit's KLayout deck and in Magic's full rules, an LVS match against
+`spice/int1.spice`, the extraction, and the UGBW row on a bench
+(`benches/int1_alone.sp`) that stands in for the bias block, the DAC and
+stage 2. It ended SIGNOFF PASS.
+
+### Runs outside CI
+
+The crossings, 30-sample mismatch runs and a 1024-clock sine transient are
+make targets (`extra/crossings.toml`). Their results, failures included, are
+in `doc/design_notes.rst`.
 
 ## Sign-off
 
@@ -70,12 +100,18 @@ means that everything that failed is an open item of `signoff/pending`.
 
 | Command | What it does |
 |---|---|
+| `make gds` | Draws int1 into `build/gds/int1.gds` with `layout/int1.py` |
 | `make sim` | Runs the whole modulator at tt (the dc bench, +0.4 and -0.4 FS) through `signoff sim` |
-| `make check` | Runs the Python tests, then `signoff run` on each configuration in `signoff/` (what `.ci/run` calls) |
+| `make check` | Draws int1, runs the Python tests, then `signoff run` on each configuration in `signoff/` (what `.ci/run` calls) |
+| `make plots` | Renders `doc/int1_layout.png` from the GDS |
+| `make crossings` | The short benches at the three crossings at -40 and 85 C, and dc once per crossing (outside CI) |
+| `make mismatch` | 30 fixed-seed mismatch samples of loop_delay and int1_loop at tt (outside CI) |
+| `make sine` | The 1024-clock -6 dBFS sine transient at slow_fast_passives, -40 C (outside CI, about an hour) |
 
 `.ci/run` installs the Debian and Python packages (`requirements.txt`), then
-calls `make check`. It expects ngspice 45, the sky130A kit under `$PDK_ROOT`
-and `signoff` on the machine. Every package it asks for is served by the
+calls `make check`. It expects ngspice 45, the sky130A kit under `$PDK_ROOT`,
+KLayout's Python module (`$PYTHON_EXE`, or `python3`), Magic and netgen, and
+`signoff` on the machine. Every package it asks for is served by the
 registries here.
 
 ## Layout of the repository
@@ -85,7 +121,9 @@ registries here.
 | `spice/` | One hand-written subcircuit per block, and the top level `skycid.spice` that only wires them |
 | `benches/` | ngspice decks, one per transistor row, and their post scripts |
 | `skycid/` | The transform, the measurement code and kit helpers (Python) |
-| `signoff/` | The sign-off configuration, its locked limits and the open items |
+| `layout/` | The int1 layout script and the PNG renderer (klayout.db) |
+| `signoff/` | The sign-off configurations (`skycid.toml`, `int1.toml`), the locked limits and the open items |
+| `extra/` | The configuration of the runs outside CI (crossings, mismatch, sine) |
 | `tests/` | pytest tests, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | Design review, design notes |
 
