@@ -272,6 +272,21 @@ Every row holds at the three crossings
    figures. sample_margin_ns is the time from the end of the DAC pulse to
    p1e falling.
 
+The short benches again on the extracted int1
+   ``signoff sim extra/crossings.toml loop_delay int1_loop int1_noise
+   int2_loop bias_startup --corner
+   fast_low_supply,slow_fast_passives,fast_slow_passives --at temp=-40,85
+   -j 8`` (7.6 minutes on eight cores) repeated the short benches with
+   int1's extracted netlist. Every row holds. The worst figures are a UGBW
+   of 85.4 MHz (fast_slow_passives, 85 C, 89.9 on the schematic), a
+   differential margin of 72.0 degrees (fast_low_supply, 85 C), a
+   common-mode margin of 64.7 degrees (slow_fast_passives, 85 C), 34.3 uV
+   of noise (fast_slow_passives, 85 C) and a loop delay of 24.96 to
+   25.57 ns. loop_delay, int2_loop and bias_startup read as on the
+   schematic to the digits shown above. dc at the crossings, the mismatch
+   runs and the sine run were not repeated on the extracted int1, since
+   each dc or sine transient takes twice as long with it.
+
 rzw after db
    loop_delay now prints ``rzw_after_db_ns``, the time from db crossing
    mid-supply to rzw rising, for both decisions. It is always smaller at

@@ -67,6 +67,16 @@ def worst(values, sense):
 
 # Spectrum
 
+def record(samples, least=256):
+    """A finite one-dimensional record of at least `least` samples."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < least:
+        raise MeasureError(f"need at least {least} samples")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("record holds NaN or infinity")
+    return samples
+
+
 def sndr_db(samples, fs, band, signal_bins=4):
     """SNDR of a tone in [0, band] from a record, Blackman-Harris window.
 
@@ -74,11 +84,7 @@ def sndr_db(samples, fs, band, signal_bins=4):
     side count as signal, DC and its window leakage are left out, and the
     rest of the band is noise and distortion.
     """
-    samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 1 or samples.size < 256:
-        raise MeasureError("need at least 256 samples")
-    if not np.all(np.isfinite(samples)):
-        raise MeasureError("record holds NaN or infinity")
+    samples = record(samples)
     length = samples.size
     spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * blackmanharris(length, sym=False))) ** 2
     last = int(band / fs * length)
@@ -117,11 +123,7 @@ def band_power(samples, fs, band):
     The DC bin is left out, so remove any offset first. Meant for short
     records where sndr_db's signal bins would fill the band.
     """
-    samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 1 or samples.size < 256:
-        raise MeasureError("need at least 256 samples")
-    if not np.all(np.isfinite(samples)):
-        raise MeasureError("record holds NaN or infinity")
+    samples = record(samples)
     length = samples.size
     last = int(band / fs * length)
     if last < 2:

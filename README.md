@@ -85,7 +85,11 @@ stage 2. It ended SIGNOFF PASS.
 ### Runs outside CI
 
 The crossings, 30-sample mismatch runs and a 1024-clock sine transient are
-make targets (`extra/crossings.toml`). Their results, failures included, are
+make targets (`extra/crossings.toml`). They were run on the schematic, and
+the short benches at the crossings again on the extracted int1. Every row
+holds at every crossing. At slow_fast_passives, -40 C, a -6 dBFS sine swings
+OTA1's outputs up to 0.35 V and OTA2's up to 0.25 V from vcm, within the
+0.45 V a side that both are sized for. The results, failures included, are
 in `doc/design_notes.rst`.
 
 ## Sign-off
