@@ -407,3 +407,10 @@ CPU time of the dc bench
    samples) side by side on eight cores, the corners took 10.8 (tt), 10.7
    (slow_cold) and 11.2 (fast_hot) minutes, and ``make check`` took 14
    minutes in all.
+
+   With the extracted int1 (every finger a device of its own, about 2.5
+   times the schematic's device count) the eight dc runs side by side took
+   about 36 minutes each (read from the run's progress lines), and the
+   whole clean-clone ``.ci/run`` took 2443 s, 41 minutes, over the
+   30-minute aim. Not yet mended; the ways open are an extracted netlist
+   with merged fingers, or a shorter dc transient with the same accuracy.

@@ -57,8 +57,9 @@ in `signoff/pending`.
 The noise figure is an estimate from `.noise`, since ngspice has no periodic
 noise analysis. signoff's own table marks every row "met on the schematic",
 because each bench also holds schematic blocks; int1 in them is the
-extracted netlist. The run took {RUNTIME} on eight cores and ended
-SIGNOFF OPEN, with only the items of `signoff/pending` failing.
+extracted netlist. The whole clean-clone CI run (`.ci/run`, installs included) took 2443 s
+(41 minutes) on eight cores, over the 30-minute aim, and `signoff run`
+ended SIGNOFF OPEN, with only the items of `signoff/pending` failing.
 
 ### int1 layout
 
