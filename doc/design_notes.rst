@@ -411,6 +411,11 @@ CPU time of the dc bench
    With the extracted int1 (every finger a device of its own, about 2.5
    times the schematic's device count) the eight dc runs side by side took
    about 36 minutes each (read from the run's progress lines), and the
-   whole clean-clone ``.ci/run`` took 2443 s, 41 minutes, over the
-   30-minute aim. Not yet mended; the ways open are an extracted netlist
-   with merged fingers, or a shorter dc transient with the same accuracy.
+   whole clean-clone ``.ci/run`` took 2443 s, 41 minutes. A second
+   clean-clone ``.ci/run`` of the same design took 46 to 48 minutes a dc run
+   (read from the file times of each run folder), 3276 s for the spec
+   stage and 3406 s for ``make check``, 57 minutes. Both are over the
+   30-minute aim, and the second came within 13 minutes of the dc bench's
+   60-minute time-out, which is now 80. Not yet mended; the ways open are
+   an extracted netlist with merged fingers, or a shorter dc transient with
+   the same accuracy.

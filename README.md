@@ -58,7 +58,9 @@ The noise figure is an estimate from `.noise`, since ngspice has no periodic
 noise analysis. signoff's own table marks every row "met on the schematic",
 because each bench also holds schematic blocks; int1 in them is the
 extracted netlist. The whole clean-clone CI run (`.ci/run`, installs included) took 2443 s
-(41 minutes) on eight cores, over the 30-minute aim, and `signoff run`
+(41 minutes) on eight cores; a second clean-clone run of the same design
+took 3406 s for `make check` alone. Both are over the 30-minute aim (see
+the design notes, CPU time of the dc bench). `signoff run`
 ended SIGNOFF OPEN, with only the items of `signoff/pending` failing.
 
 ### int1 layout
