@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gds plots sim test check signoff crossings mismatch sine clean
+.PHONY: all gds plots sim test check signoff flow crossings mismatch sine model-crossings clean
 
 all: gds test
 
@@ -13,7 +13,14 @@ gds: build/gds/int1.gds
 build/gds/int1.gds: layout/int1.py
 	$(KLAYOUT_PYTHON) layout/int1.py
 
+# The model's plots take tt's block parameters and the sndr row from the
+# last signoff run of signoff/skycid.toml.
+SIGNOFF_OUT := build/signoff/skycid
+MODEL_PARAMETERS ?= $(SIGNOFF_OUT)/spec/model/tt/parameters.txt
+VALUES ?= $(SIGNOFF_OUT)/spec/values.csv
+
 plots: doc/int1_layout.png
+	$(PYTHON) -m skycid.plots $(MODEL_PARAMETERS) $(VALUES) doc
 
 doc/int1_layout.png: build/gds/int1.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py build/gds/int1.gds $@
@@ -23,6 +30,10 @@ sim:
 
 test:
 	$(PYTHON) -m pytest -q
+
+# The decimator through the stock OpenROAD flow, as the decimator_flow bench runs it
+flow:
+	$(PYTHON) flow/run.py
 
 signoff: gds
 	@status=0; for config in $(CONFIGS); do \
@@ -58,6 +69,10 @@ mismatch: gds
 
 sine: gds
 	signoff sim $(EXTRA) sine --corner slow_fast_passives $(SCHEMATIC) -j 1 --out build/extra/sine
+
+# The model bench at the crossings (outside CI)
+model-crossings: gds
+	signoff sim $(EXTRA) model --corner $(CROSSINGS) -j 3 --out build/extra/model_crossings
 
 clean:
 	rm -rf build .pytest_cache

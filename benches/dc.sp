@@ -33,12 +33,17 @@ Rrst rsts rst 50
 xdut vinp vinn clk rst vrefp vrefn vcm bs vdd 0 skycid
 
 .control
+* KLU, device bypass and a 2 ns step ceiling halve the CPU time of the
+* extracted int1 (every finger a device). At tt they moved neither mean
+* by more than 0.001 FS, nor the power by more than 0.2 %.
+option klu
+option bypass=1
 save v(bs) v(xdut.rsti) v(clk) v(vrefp) v(vrefn) i(vdd) i(vrefp) i(vrefn) i(vcm)
-tran 0.5n 7.6u
+tran 0.5n 7.6u 0 2n
 wrdata dc_pos.dat v(bs) v(xdut.rsti) i(vdd) i(vrefp) i(vrefn) i(vcm) v(vrefp) v(vrefn)
 alter vinp dc = vlow
 alter vinn dc = vhigh
-tran 0.5n 7.6u
+tran 0.5n 7.6u 0 2n
 wrdata dc_neg.dat v(bs) v(xdut.rsti) i(vdd) i(vrefp) i(vrefn) i(vcm) v(vrefp) v(vrefn)
 .endc
 .end

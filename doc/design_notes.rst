@@ -223,6 +223,110 @@ Planted fault that stopped the bench
    planted fault is instead a decimal slip in the Miller capacitor's width,
    which int1_loop measures as a phase margin of -14.5 to -3.8 degrees.
 
+Loop model
+----------
+
+``skycid/model.py`` steps stage 1 exactly from one event to the next (the
+stage-2 sample, the pulse start and the pulse end) with the matrix
+exponential of its state-space model. The input tone is two more states of
+that model (a unit oscillator), so a tone at fs - 100 kHz is integrated as
+exactly as one at 40 kHz. Stage 2, the comparator, kT/C, capacitor mismatch
+(from the kit's ``sw_mm_cmim``), input noise (the ``.noise`` density) and
+10 ps of jitter on each pulse edge come in as the equations of
+``architecture.md`` give them, all drawn from one seeded generator. The
+model bench (``benches/model.py``) measures its parameters at its corner with
+``skycid/blocks.py`` and the decks in ``benches/model/``, writes them to
+``parameters.txt`` in its run folder, reads them back and prints the
+figures.
+
+Where the block runs differ from the plan
+   OTA2's gain and settling come from a clocked transient of int2, the cap
+   DAC and the clock generator (with the comparator as the load on o2),
+   fitted by least squares to the model's own stage-2 equation, rather than
+   from an AC run. The fit gives the leak, the input gain and the DAC gain
+   that the model uses directly, and needs no held operating point.
+   OTA1's linear range comes from a slow transient ramp of the gate
+   difference (1 mV/ms), because a ``.dc`` sweep of the extracted int1 with
+   its CMFB closed needed gmin stepping at every point (about 1 s a point).
+   The comparator's ramp runs without the RZ DAC, cap DAC and clock
+   generator as loads: at tt its thresholds were the same with and without
+   them, at 4.5 times the CPU time. Its noise is not measured (ngspice's
+   devices are silent in a transient), and the model takes 0.5 mV rms
+   referred to v2, which the loop shapes like the quantization error.
+
+Prototype test failed at 0.3 FS
+   The ideal loop and the prototype differed from clock 56 on at a DC input
+   of exactly 0.3 FS. v2 came to exactly zero in the prototype (rational
+   coefficients) and to -9e-15 in the model, so the comparators disagreed
+   on a tie. The test uses inputs of 0.3137 and -0.4123 FS, where no tie
+   arises.
+
+Rounded pulse lengths drifted from the prototype
+   The first propagator rounded every length to 0.1 ps, so that jittered
+   lengths would repeat. The nominal pulse length lost 0.04 ps of 24.4 ns,
+   and v2 drifted 3.6e-4 FS from the prototype over 3000 clocks. Nominal
+   lengths are now exact, and only the jitter is rounded.
+
+Jitter lengthened the period
+   With theta + width exactly 1, the piece after the pulse has zero nominal
+   length and carries the end edge's jitter with a minus sign. The loop
+   skipped zero-length pieces, so the period grew by that jitter and the
+   tone's phase wandered; SNDR at -6 dBFS read 0.34 dB low. Pieces now run
+   whenever their length or their jitter is non-zero.
+
+Stage-2 run failed under the Cd2 fault
+   The first stage-2 plan ramped v2 with a constant v1 against a constant
+   decision, sized for the nominal DAC step of 0.2 V. With Cd2 at half
+   size the two cancelled, v2 did not move, and the run stopped ("the
+   ramp's fitted step points the wrong way") instead of giving a figure.
+   The fit now uses alternating decisions against random v1, and in the
+   ramps the DAC drives v2 while v1 takes back only a quarter of a nominal
+   step.
+
+Negative leak at fast_hot
+   The stage-2 fit gives a leak of -0.0035 at fast_hot (v2 grows by
+   0.35 % a clock) and +0.0002 at tt. It held with random and with
+   sign-following decisions, and the ramp steps grow slightly with v2, so
+   it is taken as the circuit's and the model uses it as measured.
+
+Decimator
+---------
+
+The sinc3 is a Hogenauer CIC: three integrators at the clock rate, three
+combs once every 64 clocks, every register 20 bits wide so that a constant
+bs = 1 reads +2^18 rather than wrapping to -2^18. Each integrator is a
+register, so an output is the 190-tap sinc3 FIR of the stream three input
+samples earlier. The bench (``benches/decimator_tb.sv``) holds that lag
+fixed and compares every output with the FIR on nine streams (constants,
+alternating, a square wave, seeded random streams, two streams cut at
+phases 37 and 63 by the next reset, and a tone and a DC input from the
+prototype loop), with bs driven X during each reset.
+
+Icarus treats ``$isunknown`` of a concatenation wrongly
+   ``$isunknown({data, valid})`` returned 1 for fully known values once
+   ``$sformatf`` had formatted ``data`` (Icarus 13, reproduced in a small
+   standalone module). The bench tests ``data`` and ``valid`` separately.
+
+Breakages the bench was run against
+   Each was made on a scratch copy and caught, as failures or unknown
+   outputs: the lag set to 2 or 4; 19-bit registers (+2^18 read as -2^18);
+   the phase compared to 62; delay2 loaded from integ3; delay3 loaded from
+   comb1 (the planted fault, 794 failures); an integrator, valid, the phase
+   or data left out of reset; the sign of bs swapped; no reset at all.
+
+Flow
+   ``flow/run.py`` runs the stock ORFS flow on sky130hd with ``CORNERS =
+   slow fast`` (ss 100 C 1.60 V and ff -40 C 1.95 V Liberty), a 0.1 ns hold
+   margin and the 5 % derate in the SDC, then times ``6_final.odb`` with
+   each Liberty alone, the derate and extracted parasitics (max RC for
+   slow, min RC for fast). bs is timed from the falling edge with 3 ns of
+   input delay, since the modulator's flip-flop changes it just after that
+   edge. Run by hand: 5 minutes on two cores, 147 flip-flops and 9263 um2
+   of cells, worst setup slack 10.92 ns (slow) and 18.57 ns (fast), worst
+   hold slack 0.348 ns (slow, rst_n to data[19]) and 0.258 ns (fast, the
+   phase counter's own loop), no routing violation. The hold slacks are
+   thin but positive at both corners.
+
 Decks
 -----
 
@@ -416,6 +520,20 @@ CPU time of the dc bench
    (read from the file times of each run folder), 3276 s for the spec
    stage and 3406 s for ``make check``, 57 minutes. Both are over the
    30-minute aim, and the second came within 13 minutes of the dc bench's
-   60-minute time-out, which is now 80. Not yet mended; the ways open are
-   an extracted netlist with merged fingers, or a shorter dc transient with
-   the same accuracy.
+   60-minute time-out, which is now 80.
+
+   Two thirds of the time went into device evaluation (ngspice's
+   ``rusage``: 85 of 126 s for the first microsecond at tt), at about 210
+   accepted time points and 4.3 Newton iterations a clock period, and a
+   quarter into Sparse 1.3's factorisation. Run by hand on the dc deck at
+   tt, first microsecond only, four runs side by side: 126 s as it was,
+   93 s with KLU, 65 s with KLU and a 2 ns step ceiling, 67 s with KLU and
+   device bypass, 56 s with all three. Whole decks at tt, two side by side
+   with other work: 1408 s with KLU and the 2 ns ceiling, 1080 s with
+   bypass as well. The means were 0.40048 and -0.40048 without bypass and
+   0.40048 and -0.40000 with it, against 0.40096 and -0.40096 before; one
+   decision of weight 1 or 2 in the triangular window moves a mean by
+   0.00048 or 0.00096 FS. The power moved from 1.80 to 1.798 mW. The dc
+   deck now selects KLU and bypass and caps the step at 2 ns. The other
+   benches keep ngspice's defaults: KLU gives wrong ``.noise`` results, and
+   their runs are short.

@@ -1,1 +1,1 @@
-"""SKYCID loop transform, modulator measurements and kit helpers."""
+"""SKYCID loop transform and model, block runs, measurements and kit helpers."""

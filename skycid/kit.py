@@ -43,6 +43,23 @@ def cap_mim_m3_1(w, l, values=None):
     return values["sw_cap_mim_ca"] * (w + grow) * (l + grow)
 
 
+GLOBAL_PARAMETER = re.compile(r"^\+\s*(\w+)\s*=\s*([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)")
+
+
+def mim_mismatch(w, l, values=None):
+    """Sigma of a cap_mim_m3_1's relative error (um), from the kit's mismatch model."""
+    values = values or nominal_parameters()
+    found = {}
+    for line in (kit_folder() / "models_global.spice").read_text().splitlines():
+        match = GLOBAL_PARAMETER.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    if "sw_mm_cmim" not in found:
+        raise RuntimeError("the kit gives no sw_mm_cmim")
+    grow = values["sw_cap_mim_dw"] * 1e6
+    return found["sw_mm_cmim"] / ((w + grow) * (l + grow)) ** 0.5
+
+
 def devices(path):
     """Instance lines of a SPICE file as {subcircuit/instance: (model, {param: value})}."""
     lines, found, scope = [], {}, ""

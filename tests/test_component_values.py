@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from skycid.kit import cap_mim_m3_1, devices, res_high_po
+from skycid.kit import cap_mim_m3_1, devices, mim_mismatch, res_high_po
 from skycid.transform import transform
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,6 +46,9 @@ def test_kit_formulas_on_known_sizes():
     # 20 squares of 325 ohm plus one head, and a 10 um square MIM
     assert res_high_po(1.0, 20.0) == pytest.approx(345.8312 / 1.1548 + 325 * 20.247 / 0.999)
     assert cap_mim_m3_1(10.0, 10.0) == pytest.approx(2e-15 * 10.15 ** 2)
+    # 0.47 % um over the drawn side plus the kit's 0.15 um growth
+    assert mim_mismatch(9.85, 9.85) == pytest.approx(4.7e-4)
+    assert mim_mismatch(19.85, 19.85) == pytest.approx(2.35e-4)
 
 
 def test_devices_reads_continuations_and_scopes(tmp_path):
@@ -61,3 +64,5 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(RuntimeError):
         cap_mim_m3_1(52.25, 52.25)
+    with pytest.raises(RuntimeError):
+        mim_mismatch(6.92, 6.92)
