@@ -283,11 +283,32 @@ Stage-2 run failed under the Cd2 fault
    ramps the DAC drives v2 while v1 takes back only a quarter of a nominal
    step.
 
-Negative leak at fast_hot
-   The stage-2 fit gives a leak of -0.0035 at fast_hot (v2 grows by
-   0.35 % a clock) and +0.0002 at tt. It held with random and with
-   sign-following decisions, and the ramp steps grow slightly with v2, so
-   it is taken as the circuit's and the model uses it as measured.
+Negative leak of stage 2
+   The stage-2 fit gives a leak of -0.0013 at tt, -0.0009 at slow_cold and
+   -0.0015 at fast_hot (v2 grows by about 0.1 % a clock). An earlier plan,
+   with random and then sign-following decisions, gave -0.0035 at
+   fast_hot and +0.0002 at tt, and its ramp steps grew slightly with v2.
+   The sign held in every plan, so it is taken as the circuit's, and the
+   model uses it as measured. Its cause was not traced.
+
+CPU time of the model bench
+   In the clean-clone ``.ci/run``, the block runs took 370 s of CPU at tt,
+   343 s at slow_cold and 341 s at fast_hot, and the model's figures 57,
+   76 and 65 s, or 6 to 7 minutes of wall time a corner. The stage-2
+   transient is about half of the block runs, since it carries the clocked
+   comparator as its load.
+
+Peak SNDR stretch row missed at slow_cold
+   The peak SNDR over input level reads 67.49 dB at slow_cold and 67.53 dB
+   at slow_fast_passives, against the stretch goal of 68 dB, and 68.4 to
+   68.9 dB elsewhere. At slow_cold the RC product is x1.23, so a2 b1/b2 is
+   0.36, at the low edge of the noise-shaping optimum. With the slow_cold
+   parameters and no noise, jitter or mismatch, the model's peak is
+   69.05 dB; the 10 ps of clock jitter on both RZ edges takes 0.8 dB of
+   it and the input noise almost nothing (peaks of 68.26 dB without
+   jitter and 67.45 dB without input noise, one seed each). The jitter is
+   the bench's clock, so only a DAC less sensitive to it (NRZ) or an RC
+   trim would close the gap. The row is printed and gates nothing.
 
 Decimator
 ---------
@@ -390,6 +411,32 @@ The short benches again on the extracted int1
    schematic to the digits shown above. dc at the crossings, the mismatch
    runs and the sine run were not repeated on the extracted int1, since
    each dc or sine transient takes twice as long with it.
+
+The model at the crossings
+   ``make model-crossings`` (``signoff sim extra/crossings.toml model
+   --corner fast_low_supply,slow_fast_passives,fast_slow_passives -j 3``,
+   extracted int1, about 8 minutes of wall time beside other work) gave:
+
+   ==========================  ===============  ==================  ==================
+   Figure                      fast_low_supply  slow_fast_passives  fast_slow_passives
+   ==========================  ===============  ==================  ==================
+   sndr_db                     68.63            67.11               65.78
+   theta_drop_db               0.90             -0.60               0.21
+   alias_rejection_db          46.11            46.16               46.21
+   peak_sndr_db                68.63            67.53               68.00
+   dc_mean_pos / dc_mean_neg   0.4024/-0.4024   0.4039/-0.4048      0.4010/-0.4010
+   v1_peak_v / v2_peak_v       0.616/0.443      0.658/0.478         0.392/0.290
+   largest_stable_dbfs         -1               -2                  -1
+   recovery_clocks             13               15                  18
+   ==========================  ===============  ==================  ==================
+
+   Every binding model row holds. The peak SNDR stretch row (68 dB) is
+   missed at slow_fast_passives by 0.5 dB, as at slow_cold in CI. At
+   slow_fast_passives, -40 C, half of the model's peak v1 and v2 is 0.329
+   and 0.239 V a side, against 0.335 and 0.245 V from the 1024-clock sine
+   transient of the whole modulator (schematic), so the model's swing
+   agrees with the transistors within 3 %. The block runs took 351 to
+   388 s of CPU a crossing and the model 54 to 63 s.
 
 rzw after db
    loop_delay now prints ``rzw_after_db_ns``, the time from db crossing
@@ -537,3 +584,12 @@ CPU time of the dc bench
    deck now selects KLU and bypass and caps the step at 2 ns. The other
    benches keep ngspice's defaults: KLU gives wrong ``.noise`` results, and
    their runs are short.
+
+   In the clean-clone ``.ci/run`` that followed, with the model bench and
+   the decimator flow added, each dc run took 19 to 22 minutes (file times
+   of its run folder). Three of the eight dc runs waited 7 minutes for
+   slots held by the model bench, so the benches took 2150 s, the planted
+   faults 635 s (the Cd2 fault reruns the model bench at three corners),
+   ``make check`` 2894 s and the whole run 48 minutes, against 57 before.
+   Still over the 30-minute aim; what is left is an extracted int1 with
+   merged fingers, which Magic's LVS extraction does not give here.

@@ -96,7 +96,9 @@ not built yet, the row says so and the item stands in ``signoff/pending``.
      - No bench covers overload and recovery.
      - minor
      - The model reports the maximum stable input and the recovery.
-     - Model run outside CI (not built yet, pending).
+     - The model bench prints ``largest_stable_dbfs`` and
+       ``recovery_clocks`` at every corner, and ``make model-crossings``
+       at the crossings (design notes, datasheet).
    * - R12
      - A dc run takes minutes of CPU, and a fault aimed at dc repeats it at
        every corner.
@@ -130,16 +132,18 @@ not built yet, the row says so and the item stands in ``signoff/pending``.
      - The model is written in differential quantities (v1 = o1p - o1n,
        v2 = o2p - o2n), where both integrators are non-inverting as in the
        prototype, and states each sign once.
-     - A model test of +0.4 and -0.4 FS DC against the input, and the
-       model's dc_mean rows against the transistors'. The model is not
-       built yet (``signoff/pending``).
+     - ``tests/test_model.py`` holds +0.4 and -0.4 FS DC to within 0.02 of
+       the input (and a flipped DAC sign away from it), and the goal
+       ``model_agreement_fs`` holds the model's dc_mean rows against the
+       transistors'.
    * - R16
      - A 19-bit sinc3 by 64 cannot hold positive full scale: a constant
        bs = 1 gives +2^18, which wraps to -2^18.
      - serious
      - 20-bit registers and data[19:0].
-     - The decimator bench's constant-one and constant-zero streams. The
-       decimator is not written yet (``signoff/pending``).
+     - The decimator bench's constant-one and constant-zero streams must
+       read +262144 and -262144. A 19-bit copy read +2^18 as -2^18 there
+       (design notes).
    * - R17
      - Once int1 is drawn, every bench simulates its extracted netlist, so
        a planted fault in ``spice/int1.spice`` reaches no simulation and
@@ -148,8 +152,10 @@ not built yet, the row says so and the item stands in ``signoff/pending``.
      - The circuit fault sits in a block that stays schematic: the bias
        block's start-up device with its gate on vss
        (``tests/faults/startup_gate_on_vss.patch``, caught by
-       bias_startup at -40 C). The layout fault is a patch to
-       ``layout/int1.py`` built with ``make gds``.
+       bias_startup at -40 C), and Cd2 of the cap DAC drawn at half size
+       (``tests/faults/cd2_half_size.patch``, caught by the model's sndr
+       row). The layout fault is a patch to ``layout/int1.py`` built with
+       ``make gds``.
      - The fault lists of ``signoff run`` on ``signoff/skycid.toml`` and
        ``signoff/int1.toml``.
    * - R18
@@ -158,11 +164,10 @@ not built yet, the row says so and the item stands in ``signoff/pending``.
        passives at 85 C give x1.312 (0.339), and no run visited either.
      - serious
      - Every crossing runs its short benches at -40 and 85 C, and the sine
-       transient at slow_fast_passives runs at -40 C. The model will run
-       at the crossings too.
-     - ``make crossings`` and ``make sine`` (``extra/crossings.toml``),
-       recorded in the design notes. The model runs are not built yet
-       (``signoff/pending``).
+       transient at slow_fast_passives runs at -40 C. The model runs at
+       the crossings too.
+     - ``make crossings``, ``make sine`` and ``make model-crossings``
+       (``extra/crossings.toml``), recorded in the design notes.
    * - R19
      - A 1024-clock transient of the whole modulator needs about 32
        minutes of CPU, past the 30 minutes that a run may take by default,

@@ -1,17 +1,15 @@
-import importlib.util
 import os
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from scripts import load
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
-spec = importlib.util.spec_from_file_location("decimator_tb", ROOT / "benches" / "decimator_tb.py")
-decimator_tb = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(decimator_tb)
+decimator_tb = load("decimator_tb", "benches/decimator_tb.py")
 read_log = decimator_tb.read_log
 BenchError = decimator_tb.BenchError
 

@@ -1,17 +1,15 @@
-import importlib.util
 import os
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from scripts import load
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
-spec = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.py")
-flow_run = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(flow_run)
+flow_run = load("flow_run", "flow/run.py")
 FlowError = flow_run.FlowError
 
 # Router log lines around the iteration that wrote flow_route_drc.rpt

@@ -8,7 +8,10 @@ the input pin sees only resistors and the modulator filters its own aliases.
 The second integrator is switched-capacitor. The loop is designed in discrete
 time and mapped onto the RC integrator by impulse invariance, for a
 half-period return-to-zero DAC pulse delayed by half a clock period
-(`skycid/transform.py`).
+(`skycid/transform.py`). A sinc3 decimator in SystemVerilog
+(`rtl/sinc3.sv`) turns the bitstream into 20-bit words at 320 kHz, and a
+Python model of the loop (`skycid/model.py`) gives the figures that need
+long records. The datasheet is `doc/datasheet.md`.
 
 ```
             Rin          ┌────────┐ o1    ┌────────────┐ o2   ┌────────────┐ dec
@@ -33,15 +36,14 @@ committed sources, at the corners of `signoff/skycid.limits.toml`. int1 is
 drawn, and every bench that holds it simulates its extracted layout (Magic,
 capacitance only). The other blocks are schematics. Rows marked "ext." hold
 the extracted int1, rows marked "sch." hold only schematics. Temperatures
-are the corner's own for dc, and -40 C and 85 C for the rows that state both
-(worst of the two shown). The model and decimator rows are open and listed
-in `signoff/pending`.
+are the corner's own for dc and the model, and -40 C and 85 C for the rows
+that state both (worst of the two shown).
 
 | Row (bench) | Netlist | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| DC error at +0.4 / -0.4 FS (dc) | ext. | ≤ 0.03 FS | 0.0010 / 0.0010 | 0.0014 / 0.0014 | 0.0005 / 0.0005 |
+| DC error at +0.4 / -0.4 FS (dc) | ext. | ≤ 0.03 FS | 0.0005 / 0.0000 | 0.0010 / 0.0010 | 0.0000 / 0.0005 |
 | DC error, 5 mismatch samples at tt (dc) | ext. | ≤ 0.03 FS | worst 0.0077 | | |
-| Bitstream mean at +0.4 / -0.4 FS (dc) | ext. | | 0.40096 / -0.40096 | 0.40144 / -0.40144 | 0.40048 / -0.40048 |
+| Bitstream mean at +0.4 / -0.4 FS (dc) | ext. | | 0.40048 / -0.40000 | 0.40096 / -0.40096 | 0.40000 / -0.40048 |
 | Power at 1.8 V, with reference current (dc) | ext. | ≤ 6 mW | 1.80 mW | 1.11 mW at 1.62 V | 2.89 mW at 1.98 V |
 | Clock edge to DAC 50 % point (loop_delay) | ext. | 22.0 to 26.9 ns | 25.18 to 25.22 | 25.55 to 25.57 | 24.96 to 25.03 |
 | DAC pulse end to p1e fall (loop_delay) | ext. | | ≥ 0.86 ns | ≥ 1.37 ns | ≥ 0.62 ns |
@@ -53,15 +55,29 @@ in `signoff/pending`.
 | OTA2 phase margin in p2 (int2_loop) | sch. | ≥ 60° | 77.5 | 84.4 | 73.3 |
 | OTA2 common-mode margin in p2 (int2_loop) | sch. | ≥ 45° | 77.7 | 82.5 | 76.5 |
 | Bias current 5 µs after a 1 µs and a 100 µs ramp (bias_startup) | sch. | ≥ 2 µA | 8.82 | 6.79 | 11.54 |
+| Model SNDR, -6 dBFS, 160 kHz (model) | ext. | ≥ 62 dB | 68.9 | 66.7 | 67.8 |
+| Model SNDR loss, theta 0.45 or 0.55 (model) | ext. | ≤ 3 dB | 0.98 | -1.08 | 0.21 |
+| Model alias rejection at fs - 100 kHz, stretch (model) | ext. | ≥ 40 dB | 46.2 | 46.4 | 46.2 |
+| Model peak SNDR, stretch (model) | ext. | ≥ 68 dB | 68.9 | 67.5 (missed) | 68.4 |
+| Model mean at +0.4 / -0.4 FS (model) | ext. | | 0.40192 / -0.40192 | 0.40336 / -0.40336 | 0.40192 / -0.40144 |
+| Model against transistors, mean at ±0.4 FS (goal model_agreement_fs) | ext. | ≤ 0.02 FS | 0.0019 | | |
+| Decimator bench mismatches / unknown outputs (decimator_tb) | RTL | 0 / 0 | 0 / 0 | | |
+| Decimator slack at ss and ff Liberty, 5 % derate (decimator_flow) | routed | ≥ 0 ns | 0.348 / 0.258 | | |
+| Decimator routing violations (decimator_flow) | routed | 0 | 0 | | |
 
 The noise figure is an estimate from `.noise`, since ngspice has no periodic
-noise analysis. signoff's own table marks every row "met on the schematic",
-because each bench also holds schematic blocks; int1 in them is the
-extracted netlist. The whole clean-clone CI run (`.ci/run`, installs included) took 2443 s
-(41 minutes) on eight cores; a second clean-clone run of the same design
-took 3406 s for `make check` alone. Both are over the 30-minute aim (see
-the design notes, CPU time of the dc bench). `signoff run`
-ended SIGNOFF OPEN, with only the items of `signoff/pending` failing.
+noise analysis. The model's figures take their block parameters from the
+model bench's own runs at each corner (the extracted int1 and the
+schematics of the other blocks). signoff's own table marks every row "met
+on the schematic", because each bench also holds schematic blocks; int1 in
+them is the extracted netlist. The peak SNDR stretch row, which gates
+nothing, is missed at slow_cold by 0.5 dB (see the design notes). Both
+`signoff run` configurations ended SIGNOFF PASS, with every planted fault
+caught. On a clean clone, `.ci/run` took 48 minutes on eight cores
+(`make check` 2894 s), of which 36 minutes went to the benches and 11 to the
+three planted faults. That is still over the 30-minute aim. The eight dc
+runs take 19 to 22 minutes each and bound the run (design notes, CPU time
+of the dc bench).
 
 ### int1 layout
 
@@ -92,8 +108,11 @@ make targets (`extra/crossings.toml`). They were run on the schematic, and
 the short benches at the crossings again on the extracted int1. Every row
 holds at every crossing. At slow_fast_passives, -40 C, a -6 dBFS sine swings
 OTA1's outputs up to 0.35 V and OTA2's up to 0.25 V from vcm, within the
-0.45 V a side that both are sized for. The results, failures included, are
-in `doc/design_notes.rst`.
+0.45 V a side that both are sized for. The model bench at the three
+crossings (`make model-crossings`, extracted int1) gives an SNDR of 65.8 to
+68.6 dB, and at slow_fast_passives a peak |v1| of 0.66 V and |v2| of 0.48 V
+differential, half of which agrees with the sine transient within 3 %. The
+results, failures included, are in `doc/design_notes.rst`.
 
 ## Sign-off
 
@@ -110,15 +129,18 @@ means that everything that failed is an open item of `signoff/pending`.
 | `make gds` | Draws int1 into `build/gds/int1.gds` with `layout/int1.py` |
 | `make sim` | Runs the whole modulator at tt (the dc bench, +0.4 and -0.4 FS) through `signoff sim` |
 | `make check` | Draws int1, runs the Python tests, then `signoff run` on each configuration in `signoff/` (what `.ci/run` calls) |
-| `make plots` | Renders `doc/int1_layout.png` from the GDS |
+| `make plots` | Renders `doc/int1_layout.png` from the GDS, and the model's plots in `doc/` from the last `signoff run` |
+| `make flow` | The decimator through the stock OpenROAD flow on sky130hd (`flow/run.py`, as the decimator_flow bench runs it) |
+| `make model-crossings` | The model bench at the three crossings (outside CI) |
 | `make crossings` | The short benches at the three crossings at -40 and 85 C, and dc once per crossing (outside CI) |
 | `make mismatch` | 30 fixed-seed mismatch samples of loop_delay and int1_loop at tt (outside CI) |
 | `make sine` | The 1024-clock -6 dBFS sine transient at slow_fast_passives, -40 C (outside CI, about an hour) |
 
 `.ci/run` installs the Debian and Python packages (`requirements.txt`), then
 calls `make check`. It expects ngspice 45, the sky130A kit under `$PDK_ROOT`,
-KLayout's Python module (`$PYTHON_EXE`, or `python3`), Magic and netgen, and
-`signoff` on the machine. Every package it asks for is served by the
+KLayout's Python module (`$PYTHON_EXE`, or `python3`), Magic, netgen,
+Icarus Verilog, Yosys, OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME`,
+and `signoff` on the machine. Every package it asks for is served by the
 registries here.
 
 ## Layout of the repository
@@ -126,13 +148,15 @@ registries here.
 | Path | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit per block, and the top level `skycid.spice` that only wires them |
-| `benches/` | ngspice decks, one per transistor row, and their post scripts |
-| `skycid/` | The transform, the measurement code and kit helpers (Python) |
+| `benches/` | ngspice decks, one per transistor row, and their post scripts; the model bench (`model.py`) with its block decks (`model/`); the decimator's Icarus bench |
+| `skycid/` | The transform, the loop model, the model's block runs, the measurement code, the plots and kit helpers (Python) |
+| `rtl/` | The sinc3 decimator (SystemVerilog) |
+| `flow/` | The decimator's ORFS configuration, constraints and the script that runs and times it |
 | `layout/` | The int1 layout script and the PNG renderer (klayout.db) |
 | `signoff/` | The sign-off configurations (`skycid.toml`, `int1.toml`), the locked limits and the open items |
 | `extra/` | The configuration of the runs outside CI (crossings, mismatch, sine) |
 | `tests/` | pytest tests, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `doc/` | Design review, design notes |
+| `doc/` | Datasheet, design review, design notes, and the plots |
 
 ## Blocks
 

@@ -1,0 +1,179 @@
+# SKYCID delta-sigma ADC front end
+
+SKYCID converts a differential analog input into a 1-bit stream at
+20.48 MHz for a 160 kHz band (oversampling ratio 64), and a sinc3 decimator
+turns that stream into 20-bit words at 320 kHz. It is built for the ADC of
+a SKY130 microcontroller. The input pin sees only resistors, so the source
+needs no sampling driver and no anti-alias filter: the continuous-time first
+integrator filters the input before it is sampled.
+
+The modulator is a fully differential, second-order loop with a 1-bit
+quantizer. The first integrator is active RC (a two-stage Miller OTA with
+continuous-time common-mode feedback), the second is switched-capacitor on a
+folded-cascode OTA, and a StrongARM comparator with an SR latch makes the
+decision at each rising clock edge. A flip-flop retimes the decision onto the
+falling edge, and a return-to-zero resistive DAC feeds it back to the first
+integrator during the second half of the period. A capacitive DAC feeds
+stage 2. The loop was designed in discrete time and mapped onto the RC
+integrator by the exact continuous-to-discrete transform (impulse
+invariance) for that half-period pulse.
+
+## Block diagram
+
+```
+            Rin          ┌────────┐ o1    ┌────────────┐ o2   ┌────────────┐ dec
+  vin ──────/\/\/──┬────┤ int1   ├──────►│ int2       ├─────►│ comparator ├──┬──►
+                   │ s1 │ OTA1+C1│       │ OTA2, Cs2, │      │ StrongARM, │  │
+                   │    └────────┘       │ Ci2        │      │ SR latch   │  │
+                   │                     └─────▲──────┘      └─────┬──────┘  │
+            Rdac   │                           │ Cd2               │ bs      │
+  RZ DAC ───/\/\/──┘                     cap DAC ◄──────── dec ────┼─────────┘
+     ▲  vrefp / vcm / vrefn                                       │
+     └─────────────────── d, rzw (falling clock edge) ────────────┤
+                                                                   ▼
+                                                     ┌──────────────────────┐
+                                                     │ sinc3, R = 64        │ data[19:0]
+                                                     │ (rtl/sinc3.sv)       ├──────────►
+                                                     └──────────────────────┘ valid
+```
+
+Each half circuit is mirrored on the other side. A constant-gm bias on
+res_high_po feeds both OTAs, and a clock generator makes the non-overlapping
+phases of stage 2 from the 50 % clock.
+
+## Pins
+
+Modulator (`skycid`, `spice/skycid.spice`):
+
+| Pin | Direction | Description |
+|---|---|---|
+| vinp, vinn | input | Differential input, full scale ±0.8 V at a 0.9 V common mode |
+| clk | input | 20.48 MHz clock, 50 % duty |
+| rst | input | Reset, active high. Shorts both integrators and holds the DAC at zero; released on a falling clock edge by an internal two-stage synchroniser |
+| vrefp, vrefn, vcm | input | References, nominally 1.3 V, 0.5 V and 0.9 V |
+| bs | output | Bitstream, 1 when the input is positive; changes after the falling clock edge |
+| vdd, vss | supply | 1.62 to 1.98 V, ground |
+
+Decimator (`sinc3`, `rtl/sinc3.sv`):
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | input | The modulator's clock |
+| rst_n | input | Synchronous reset, active low |
+| bs | input | Bitstream from the modulator (1 = +1, 0 = -1) |
+| data[19:0] | output | Signed output word, full scale ±2^18 |
+| valid | output | High for one clock when a new word is on data, every 64 clocks |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | °C |
+| Clock frequency | | 20.48 | | MHz |
+| Input common mode | | 0.9 | | V |
+| vrefp - vrefn | | 0.8 | | V |
+
+The references come from the system through a low impedance. Each DAC pulse
+draws 20 µA a side from vrefp and vrefn, so the benches drive them through
+50 Ω with 100 nF of decoupling.
+
+## Electrical characteristics
+
+Each figure names where it comes from. "CI" is `signoff run
+signoff/skycid.toml` on a clean clone (the run recorded in the README), at
+the corners tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V,
+85 C), at -40 C and 85 C where a row asks for both. "Crossings" are the runs
+outside CI of `doc/design_notes.rst` at fast_low_supply, slow_fast_passives
+and fast_slow_passives (`make crossings`, `make model-crossings`). int1 is
+simulated as its extracted layout (Magic, capacitance only) and the other
+blocks as schematics, except where a row says "schematic" for int1 too. The
+model figures come from `skycid/model.py` with block parameters that the
+model bench measures at the same corner. Typical is tt.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| SNDR | -6 dBFS tone near 40 kHz, 160 kHz band, 2^16 points | 65.8 | 68.9 | 68.9 | dB | model, CI and crossings |
+| Peak SNDR | input levels -40 to 0 dBFS | 67.5 | 68.9 | 68.9 | dB | model, CI and crossings |
+| SNDR loss for theta 0.45 or 0.55 against 0.5 | -6 dBFS | -1.1 | 1.0 | 1.0 | dB | model, CI and crossings |
+| Alias rejection | tone at fs - 100 kHz against one at 100 kHz | 46.1 | 46.2 | 46.4 | dB | model, CI and crossings |
+| Largest stable input | SNDR within 10 dB of its peak, no OTA clipping | -2 | -2 | -1 | dBFS | model, CI and crossings |
+| Recovery from overload | 256 clocks at 1.5 FS DC, then 0 | 13 | 27 | 27 | clocks | model, CI and crossings |
+| Peak \|v1\| (o1p - o1n) | -6 dBFS | 0.39 | 0.47 | 0.66 | V | model, CI and crossings |
+| Peak \|v2\| (o2p - o2n) | -6 dBFS | 0.29 | 0.31 | 0.48 | V | model, CI and crossings |
+| Bitstream mean error at +0.4 and -0.4 FS DC | triangular window of 128 clocks after 16 | 0 | 0.0005 | 0.0019 | FS | transistors, CI and crossings (int1 schematic at the crossings) |
+| Same, 5 fixed-seed mismatch samples | tt | 0.0019 | | 0.0077 | FS | transistors, CI |
+| Model against transistors, bitstream mean at ±0.4 FS | tt | | 0.0019 | | FS | model and transistors, CI |
+| Power, reference current included | tt 1.8 V; slow_cold 1.62 V; fast_hot 1.98 V | 1.11 | 1.80 | 2.89 | mW | transistors, CI |
+| Clock rise to DAC 50 % point | both decisions | 24.96 | 25.20 | 25.57 | ns | transistors, CI and crossings |
+| DAC pulse end to stage-2 sample | | 0.61 | 0.86 | | ns | transistors, CI and crossings |
+| OTA1 unity-gain bandwidth | in its integrator, -40 C and 85 C | 66.7 | 88.3 | 134.4 | MHz | transistors, CI and crossings |
+| OTA1 phase margin | differential | 71.3 | 79.0 | 89.6 | ° | transistors, CI and crossings |
+| OTA1 common-mode phase margin | | 64.7 | 68.2 | 71.6 | ° | transistors, CI and crossings |
+| Input-referred noise | 10 Hz to 160 kHz, 85 C, `.noise` estimate | 30.3 | 32.5 | 34.5 | µV rms | transistors, CI and crossings |
+| OTA2 phase margin | in phase p2, int2 schematic | 73.3 | 77.5 | 91.6 | ° | transistors, CI and crossings |
+| OTA2 common-mode phase margin | in phase p2, int2 schematic | 76.5 | 77.7 | 85.5 | ° | transistors, CI and crossings |
+| Bias current after start-up | 1 µs and 100 µs supply ramps | 6.79 | 8.82 | 13.9 | µA | transistors, CI |
+
+The noise figure is an estimate, since ngspice has no periodic noise
+analysis and its devices make no noise in a transient. For typical UGBW and
+phase margins the tt value at 85 C is given. The model's SNDR is that of a
+single seeded run, so neighbouring figures scatter by about 1 dB (the
+theta loss is negative where 0.45 or 0.55 happened to read better than
+0.5). The peak SNDR falls short of the specification's 68 dB stretch goal
+at slow_cold (67.5 dB) and slow_fast_passives (67.5 dB).
+
+## Typical performance
+
+The plots are made by `make plots` from the loop model with the block
+parameters that the model bench measured at tt, and from the sndr row's
+values at each corner. They are generated files, and each PNG names its
+source in its metadata.
+
+![Bitstream spectrum](model_spectrum.png)
+
+The spectrum of the bitstream at -6 dBFS shows the second-order noise
+shaping, 40 dB per decade, with the band edge marked.
+
+![SNDR against input level](model_sndr_level.png)
+
+SNDR rises with the input level up to about -3 dBFS and collapses at 0 dBFS,
+where the loop overloads. The squares are the sndr row at each CI corner.
+
+![SNDR against theta](model_sndr_theta.png)
+
+The DAC pulse can start anywhere from 0.40 to 0.60 of a period after the
+stage-2 sample and SNDR stays within 1.2 dB, about the scatter from run to
+run. The shaded span is the specification's ±0.05.
+
+![Alias rejection](model_alias.png)
+
+A tone at fs - f aliases onto f. The first integrator is continuous, so it
+attenuates the tone by (fs - f)/f before the sample, which is the dashed
+line. The model follows it within a few tenths of a dB.
+
+![int1 layout](int1_layout.png)
+
+The drawn first integrator, 152.2 µm by 195.6 µm (`layout/int1.py`).
+
+## Decimator
+
+`rtl/sinc3.sv` is a third-order CIC decimator by 64: three integrators at
+20.48 MHz and three combs at 320 kHz, 20-bit two's-complement registers
+that wrap by design. Its output is the 190-tap sinc3 filter of the
+bitstream, with bs = 1 read as +1 and bs = 0 as -1, so a constant 1 gives
++2^18 = 262144 and a constant 0 gives -262144. The output lags the filter by
+three input samples, since each integrator is a register, and valid is
+high for one clock every 64. The response has nulls at multiples of
+320 kHz and falls by 11.8 dB at 160 kHz, half the output rate, so the
+filtering that follows in the microcontroller must correct the droop near
+the band edge.
+
+| Figure | Value | Source |
+|---|---|---|
+| Bench mismatches against the reference filter | 0 | `decimator_tb`, Icarus, CI |
+| Unknown output bits after reset | 0 | `decimator_tb`, Icarus, CI |
+| Worst setup or hold slack, ss 100 C 1.60 V, 5 % derate | 0.348 ns | `decimator_flow`, routed, CI |
+| Worst setup or hold slack, ff -40 C 1.95 V, 5 % derate | 0.258 ns | `decimator_flow`, routed, CI |
+| Routing violations | 0 | `decimator_flow`, CI |
+| Flip-flops, cell area | 147, 9263 µm² | `flow/run.py`, sky130hd |
