@@ -283,6 +283,30 @@ Stage-2 run failed under the Cd2 fault
    ramps the DAC drives v2 while v1 takes back only a quarter of a nominal
    step.
 
+Comparator ramp refused at slow_cold
+   The first comparator run stopped at slow_cold with "o2p - o2n does not
+   follow the planned ramp". The o2 nodes carry about 30 uV of kickback
+   through the bench's 50 ohm, following the last decision, with spikes of
+   0.1 mV, against a ramp of 0.06 mV a clock. The node is now checked
+   against the plan 1 ns before each edge and by its median only, and the
+   threshold is taken from the planned input.
+
+Comparator showed hysteresis that was not there
+   With 40 clocks a ramp, one decision fell on exactly 0 V, where the
+   symmetric schematic comparator follows its last decision, and read as
+   +-0.06 mV of hysteresis. The ramp now has 41 clocks, which keeps every
+   decision off zero, and the schematic reads 0 offset and 0 hysteresis
+   to within the ramp's resolution.
+
+Model bench stopped under the Cd2 fault
+   With Cd2 at half size the loop clipped v2 at every input level, and the
+   bench stopped on "no input level was stable" before printing its rows,
+   so the fault would have been caught by a crash rather than by a missed
+   figure. A loop with no stable level, or one that does not recover from
+   the overload, now just leaves out largest_stable_dbfs or
+   recovery_clocks (no row judges either), and the fault reads an SNDR of
+   50.6 dB at tt and 40.4 dB at fast_hot.
+
 Negative leak of stage 2
    The stage-2 fit gives a leak of -0.0013 at tt, -0.0009 at slow_cold and
    -0.0015 at fast_hot (v2 grows by about 0.1 % a clock). An earlier plan,
