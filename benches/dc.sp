@@ -30,7 +30,7 @@ Rclk clks clk 50
 Vrst rsts 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
 Rrst rsts rst 50
 
-xdut vinp vinn clk rst vrefp vrefn vcm bs vdd 0 skycid
+xdut vinp vinn clk rst 0 vrefp vrefn vcm bs vdd 0 skycid
 
 .control
 * KLU, device bypass and a 2 ns step ceiling halve the CPU time of the

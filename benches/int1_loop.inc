@@ -20,7 +20,7 @@ rcmu vcmsu vcmu 50
 ccmu vcmu 0 100n
 rvipu vcmu vinpu 50
 rvinu vcmu vinnu 50
-xu vinpu vinnu s1pu s1nu a1pu a1nu o1pu o1nu cmu cmu vcmu rst ibu vdd 0 int1
+xu vinpu vinnu s1pu s1nu a1pu a1nu o1pu o1nu cmu cmu vcmu rst 0 ibu vdd 0 int1
 xholdu s1pu s1nu o1pu o1nu v1hold
 xsuru s1pu s1nu o1pu o1nu ibu vcmu vdd surroundings
 * The DC loop closes through 1 kH (6 Mohm at 1 kHz against 13 kohm at s1).
@@ -36,7 +36,7 @@ rcmw vcmsw vcmw 50
 ccmw vcmw 0 100n
 rvipw vcmw vinpw 50
 rvinw vcmw vinnw 50
-xw vinpw vinnw s1pw s1nw a1pw a1nw o1pw o1nw cmw cmw vcmw rst ibw vdd 0 int1
+xw vinpw vinnw s1pw s1nw a1pw a1nw o1pw o1nw cmw cmw vcmw rst 0 ibw vdd 0 int1
 xholdw s1pw s1nw o1pw o1nw v1hold
 xsurw s1pw s1nw o1pw o1nw ibw vcmw vdd surroundings
 lpw s1pw a1pw 1k
@@ -50,7 +50,7 @@ rcmd vcmsd vcmd 50
 ccmd vcmd 0 100n
 rvipd vcmd vinpd 50
 rvind vcmd vinnd 50
-xd vinpd vinnd s1pd s1nd a1pd a1nd o1pd o1nd cmd cmd vcmd rst ibd vdd 0 int1
+xd vinpd vinnd s1pd s1nd a1pd a1nd o1pd o1nd cmd cmd vcmd rst 0 ibd vdd 0 int1
 xholdd s1pd s1nd o1pd o1nd v1hold
 xsurd s1pd s1nd o1pd o1nd ibd vcmd vdd surroundings
 vtp a1pd s1pd dc 0 ac 0.5
@@ -64,7 +64,7 @@ rcmc vcmsc vcmc 50
 ccmc vcmc 0 100n
 rvipc vcmc vinpc 50
 rvinc vcmc vinnc 50
-xc vinpc vinnc s1pc s1nc s1pc s1nc o1pc o1nc cmoc cmic vcmc rst ibc vdd 0 int1
+xc vinpc vinnc s1pc s1nc s1pc s1nc o1pc o1nc cmoc cmic vcmc rst 0 ibc vdd 0 int1
 xholdc s1pc s1nc o1pc o1nc v1hold
 xsurc s1pc s1nc o1pc o1nc ibc vcmc vdd surroundings
 vtc cmic cmoc dc 0 ac 1

@@ -10,9 +10,9 @@ crefp vrefp 0 100n
 vrefn vrefns 0 {vrefn}
 rrefn vrefns vrefn 50
 crefn vrefn 0 100n
-xbias ib1 ib2 vdd 0 bias
+xbias ib1 ib2 0 vdd 0 bias
 xdac 0 vdd 0 vrefp vrefn vcm s1p s1n vdd 0 rzdac
-xstage2 o1p o1n s2p s2n s2p s2n o2p o2n cm2 cm2 vcm vdd vdd 0 vdd 0 0 vdd 0 vdd ib2 vdd 0 int2
+xstage2 o1p o1n s2p s2n s2p s2n o2p o2n cm2 cm2 vcm vdd 0 vdd 0 vdd 0 0 vdd 0 vdd ib2 vdd 0 int2
 .ends surroundings
 
 .include benches/int1_loop.inc

@@ -14,7 +14,7 @@ crn vrefn 0 100n
 vcm vcms 0 {vcm}
 rcm vcms vcm 50
 ccm vcm 0 100n
-xbias ib1 ib2 vdd 0 bias
+xbias ib1 ib2 0 vdd 0 bias
 
 * stage-1 outputs
 vo1p o1ps 0 {vcm+2m}
@@ -53,9 +53,9 @@ vclk clks 0 dc 0 pulse(0 {vdd} 0 {tr} {tr} {0.5*tclk-tr} {tclk})
 rclk clks clk 50
 
 * blocks, with the comparator as the load on o2
-xdut o1p o1n s2p s2n a2p a2n o2p o2n cm2o cm2i vcm rst p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdd 0 int2
+xdut o1p o1n s2p s2n a2p a2n o2p o2n cm2o cm2i vcm rst 0 p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdd 0 int2
 xdac dec decb p1 p1b p2 p2b vrefp vrefn vcm s2p s2n vdd 0 capdac
-xcmp o2p o2n clk rst cdec cdecb cd cdb crzw crsti vdd 0 comparator
+xcmp o2p o2n clk rst 0 cdec cdecb cd cdb crzw crsti vdd 0 comparator
 
 * loop breaks
 vtp a2p s2p dc 0 ac 0

@@ -32,7 +32,7 @@ Rclk clks clk 50
 Vrst rsts 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
 Rrst rsts rst 50
 
-xdut vinp vinn clk rst vrefp vrefn vcm bs vdd 0 skycid
+xdut vinp vinn clk rst 0 vrefp vrefn vcm bs vdd 0 skycid
 
 * rsti falls after edge 5, so the last of 1024 decisions is read before
 * edge 1030 (50.32 us). The run leaves room for one edge more.

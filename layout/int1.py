@@ -762,6 +762,106 @@ def reset(cell):
     wire(cell, "m2", -72.65, 2.8, 57.6, 3.3)
 
 
+# Power-down row above the PMOS ring (um). Every switch is a minimum device at the top of the riser of the net it
+# parks: PMOS pull-ups in an n-well that joins the ring's, NMOS pull-downs on their own p-tap tied to the NMOS
+# ring's top side. pdb runs over the PMOS gates, pd under the NMOS gates.
+PD_PMOS_Y = 196.0
+PD_NMOS_Y = 196.9
+PDB_Y = 197.35
+PD_Y = 195.8
+PD_TAP_Y = 198.0
+
+
+def widen_li(cell, device, y):
+    """Run each one-contact column's li on to y, away from the strap, above li's least area."""
+    for column in device["source"] + device["drain"]:
+        wire(cell, "li", column.left + 0.045, min(y, column.bottom), column.right - 0.045, max(y, column.top))
+
+
+def pd_pull_up(cell, riser_x, mirror=False):
+    """PMOS from vdd to the riser's net, drain column run sideways to a pad on the riser."""
+    x = riser_x + 0.47 if mirror else riser_x - 1.2
+    device = mos(cell, x, PD_PMOS_Y, "pfet_01v8", 0.42, 0.15, 1, mirror=mirror)
+    source, drain, gate = device["source"][0], device["drain"][0], device["gate"]
+    wire(cell, "m1", source.left, VDD_EDGE + 0.15, source.right, source.top)
+    widen_li(cell, device, PD_PMOS_Y - 0.05)
+    wire(cell, "m1", min(drain.left, riser_x), drain.bottom, max(drain.right, riser_x), drain.top)
+    pad(cell, riser_x, PD_PMOS_Y + 0.25, "m1", "m3")
+    stub = middle(gate)
+    wire(cell, "m1", stub - 0.15, gate.bottom, stub + 0.15, PDB_Y + 0.4)
+    via(cell, db.DBox(stub - 0.15, PDB_Y, stub + 0.15, PDB_Y + 0.4), "m1", "m2")
+    return device
+
+
+def pd_pull_down(cell, riser_x):
+    """NMOS from the riser's net to vss, gate strap below on the pd line."""
+    device = mos(cell, riser_x - 1.2, PD_NMOS_Y, "nfet_01v8", 0.42, 0.15, 1, flip=True)
+    source, drain, gate = device["source"][0], device["drain"][0], device["gate"]
+    wire(cell, "m1", source.left, source.bottom, source.right, PD_TAP_Y + 0.1)
+    widen_li(cell, device, PD_NMOS_Y + 0.47)
+    wire(cell, "m1", drain.left, drain.bottom, riser_x, drain.top)
+    pad(cell, riser_x, PD_NMOS_Y + 0.21, "m1", "m3")
+    stub = middle(gate)
+    wire(cell, "m1", stub - 0.15, PD_Y, stub + 0.15, gate.top)
+    via(cell, db.DBox(stub - 0.15, PD_Y, stub + 0.15, PD_Y + 0.4), "m1", "m2")
+    return device
+
+
+def power_down(cell):
+    # risers of the parked nets: cmo, x1, ib, x2 from below, vbn and vbo further right
+    for x, bottom in ((-13.035, 184.5), (-10.3, 183.0), (10.3, 183.0)):
+        riser(cell, x, bottom, PD_PMOS_Y + 0.5)
+    via(cell, db.DBox(-0.25, PMOS_Y + 4.0, 0.25, PMOS_Y + 4.5), "m2", "m3")
+    riser(cell, 0, PMOS_Y + 4.0, PD_PMOS_Y + 0.5)
+    riser(cell, 19.105, PMOS_Y + 4.0, PD_NMOS_Y + 0.46)
+    drop(cell, 21.5, db.DBox(0, UPPER_Y + 15.0, 0, UPPER_Y + 15.5))
+    riser(cell, 21.5, UPPER_Y + 15.0, PD_NMOS_Y + 0.46)
+
+    # pull-ups on vdd, with the n-well bridged to the ring's
+    for x in (-13.035, -10.3, 0):
+        pd_pull_up(cell, x)
+    pd_pull_up(cell, 10.3, mirror=True)
+    rect(cell, "nwell", (-14.415, VDD_EDGE, 13.21, PD_PMOS_Y + 0.6))
+
+    # pd inverter: output up to the pdb line, input over to the pd line by a met3 jumper
+    inverter_p = mos(cell, 12.3, PD_PMOS_Y, "pfet_01v8", 0.42, 0.15, 1)
+    source, drain, gate = inverter_p["source"][0], inverter_p["drain"][0], inverter_p["gate"]
+    widen_li(cell, inverter_p, PD_PMOS_Y - 0.05)
+    wire(cell, "m1", source.left, VDD_EDGE + 0.15, source.right, source.top)
+    wire(cell, "m1", drain.left, drain.bottom, 13.7, drain.top)
+    wire(cell, "m1", 13.4, drain.bottom, 13.7, PDB_Y + 0.4)
+    via(cell, db.DBox(13.4, PDB_Y, 13.7, PDB_Y + 0.4), "m1", "m2")
+    stub = middle(gate)
+    wire(cell, "m1", stub - 0.15, gate.bottom, stub + 0.15, PD_TAP_Y + 0.6)
+    via(cell, db.DBox(stub - 0.15, PD_TAP_Y + 0.2, stub + 0.15, PD_TAP_Y + 0.6), "m1", "m2")
+    wire(cell, "m2", stub - 0.15, PD_TAP_Y + 0.2, 14.1, PD_TAP_Y + 0.6)
+    riser(cell, 13.9, PD_Y, PD_TAP_Y + 0.6)
+    drop(cell, 13.9, db.DBox(0, PD_Y, 0, PD_Y + 0.4))
+    drop(cell, 13.9, db.DBox(0, PD_TAP_Y + 0.2, 0, PD_TAP_Y + 0.6))
+    inverter_n = mos(cell, 14.2, PD_NMOS_Y, "nfet_01v8", 0.42, 0.15, 1, flip=True)
+    source, drain, gate = inverter_n["source"][0], inverter_n["drain"][0], inverter_n["gate"]
+    wire(cell, "m1", source.left, source.bottom, source.right, PD_TAP_Y + 0.1)
+    wire(cell, "m1", drain.left, drain.bottom, drain.right, PDB_Y + 0.4)
+    via(cell, db.DBox(middle(drain) - 0.15, PDB_Y, middle(drain) + 0.15, PDB_Y + 0.4), "m1", "m2")
+    stub = middle(gate)
+    wire(cell, "m1", stub - 0.15, PD_Y, stub + 0.15, gate.top)
+    via(cell, db.DBox(stub - 0.15, PD_Y, stub + 0.15, PD_Y + 0.4), "m1", "m2")
+    widen_li(cell, inverter_n, PD_NMOS_Y + 0.47)
+
+    # pull-downs on vbn and vbo
+    for x in (19.105, 21.5):
+        pd_pull_down(cell, x)
+
+    # pdb and pd lines, the p-tap and its vss riser from the NMOS ring
+    wire(cell, "m2", -14.1, PDB_Y, 15.0, PDB_Y + 0.4)
+    pd_line = wire(cell, "m2", 13.7, PD_Y, 20.9, PD_Y + 0.4)
+    tap(cell, "p", db.DBox(13.8, PD_TAP_Y, 24.0, PD_TAP_Y + 0.5))
+    pad(cell, 23.5, PD_TAP_Y + 0.25, "m1", "m3")
+    pad(cell, 23.5, VSS_EDGE + 35.6, "m1", "m3")
+    riser(cell, 23.5, VSS_EDGE + 35.6, PD_TAP_Y + 0.5)
+    return pd_line
+
+
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
@@ -779,6 +879,7 @@ def main():
     capacitors(top)
     vinp, vinn = input_resistors(top)
     reset(top)
+    pd_line = power_down(top)
     top.flatten(True)
 
     # ports
@@ -795,6 +896,7 @@ def main():
         "cm1i": ("m2", db.DBox(-1.0, PMOS_Y - 1.8, 1.0, PMOS_Y - 1.3)),
         "vcm": ("m2", db.DBox(-1.0, 1.0, 1.0, 1.5)),
         "rst": ("m2", db.DBox(-1.0, 2.8, 1.0, 3.3)),
+        "pd": ("m2", db.DBox(16.5, pd_line.bottom, 17.5, pd_line.top)),
         "ib1": ("m2", db.DBox(-30.0, PMOS_Y - 2.9, -29.0, PMOS_Y - 2.4)),
         "vdd": ("m1", db.DBox(-10.0, 194.8, 10.0, 195.3)),
         "vss": ("m1", db.DBox(-10.0, 0.0, 10.0, 0.5)),

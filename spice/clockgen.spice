@@ -40,10 +40,12 @@ Cl late vss 20f $ wire load estimate
 Clb lateb vss 20f $ wire load estimate
 .ends
 
-.subckt clockgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss
+.subckt clockgen clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss
 
 * Input buffer and delay
-Xb1 clk cb vdd vss ck_inv
+* In power-down cb is held high, which freezes the phases in phase 1.
+Xpd pd pdb vdd vss ck_inv wn=0.42 wp=0.84 $ drives one minimum gate
+Xb1 clk pdb cb vdd vss ck_nand2 $ pd gate, drives like the inverter it replaces
 Xb2 cb c0 vdd vss ck_inv
 Xd1 c0 c1 vdd vss ck_dly
 Xd2 c1 c2 vdd vss ck_dly

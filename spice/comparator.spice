@@ -57,10 +57,12 @@ Xs2 q qb vdd vss cmp_inv
 Xtsf qb sa ck ckb vdd vss cmp_tg
 .ends
 
-.subckt comparator o2p o2n clk rst dec decb d db rzw rsti vdd vss
+.subckt comparator o2p o2n clk rst pd dec decb d db rzw rsti vdd vss
 
 * StrongARM clock, held off during reset
-Xcs0 clk clks vdd vss cmp_inv wn=1 wp=3
+* pd gates the clock in the first gate of each clock input, so nothing
+* behind it toggles in power-down.
+Xcs0 pd clk clks vdd vss cmp_nor2 wn=1 wp=6 $ pd gate, drives like the inverter it replaces
 Xcs1 clks rsti cka vdd vss cmp_nor2 wn=1 wp=6
 Xcs2 cka ckab vdd vss cmp_inv wn=1 wp=3
 Xcs3 ckab cksa vdd vss cmp_inv wn=2 wp=6
@@ -94,7 +96,7 @@ Cdec dec vss 10f $ wire load estimate
 Cdecb decb vss 10f $ wire load estimate
 
 * Flip-flop clocks, shared with the rzw replica
-Xck1 clk ckbf vdd vss cmp_inv wn=1 wp=3
+Xck1 pd clk ckbf vdd vss cmp_nor2 wn=1 wp=6 $ pd gate, drives like the inverter it replaces
 Xck2 ckbf ckf vdd vss cmp_inv wn=1 wp=3
 
 * Decision flip-flop
@@ -131,9 +133,12 @@ Xrw rpre rz rzw vdd vss cmp_nor2 wn=2 wp=12
 Crzw rzw vss 10f $ wire load estimate
 
 * Reset synchroniser
-Xrs0 rst rstrb vdd vss cmp_inv
-Xrs1 vss ckf ckbf rst rstrb s1 vdd vss cmp_dffs
-Xrs2 s1 ckf ckbf rst rstrb s2 vdd vss cmp_dffs
+* pd sets both stages asynchronously, so rsti rises whatever rst and the
+* frozen clock do.
+Xrs0 pd rst rstrb vdd vss cmp_nor2 $ pd overrides rst
+Xrsa rstrb rsta vdd vss cmp_inv $ minimum logic
+Xrs1 vss ckf ckbf rsta rstrb s1 vdd vss cmp_dffs
+Xrs2 s1 ckf ckbf rsta rstrb s2 vdd vss cmp_dffs
 Xro1 s2 s2b vdd vss cmp_inv wn=1 wp=3
 Xro2 s2b rsti vdd vss cmp_inv wn=3 wp=9
 Xro3 rsti rstib vdd vss cmp_inv

@@ -3,7 +3,7 @@
 * Matched devices are the separate units that layout/int1.py draws, so every
 * unit takes its own mismatch draw and LVS compares like with like.
 
-.subckt ota1 inp inn outp outn cmo cmi vcm ib vdd vss
+.subckt ota1 inp inn outp outn cmo cmi vcm ib pd pdb vdd vss
 
 * bias from the ib pin
 XMB1 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.5 l=3 ad=6.53 as=6.53 pd=46.16 ps=46.16 nf=2  $ diode fed by the bias block
@@ -65,9 +65,20 @@ XMC3 cmo cmo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=21.16
 XMC4 cmd cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 nf=2  $ balances XMC3
 XMCT ctail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 nf=2  $ 20 uA tail
 
+* power-down
+* Minimum regular-Vt switches on quiet nodes, off in operation: the gate rails
+* go to their off rails, x1 and x2 to vdd so the output stage is off, and the
+* CMFB control node to vdd.
+XMDIB ib pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1  $ pmos gate rail off
+XMDBN vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1  $ tail and sink rail off
+XMDBO vbo pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1  $ output sink rail off
+XMDX1 x1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1  $ XM5P off
+XMDX2 x2 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1  $ XM5N off
+XMDCM cmo pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1  $ XMK1, XMK2 off through cm1
+
 .ends
 
-.subckt int1 vinp vinn s1p s1n a1p a1n o1p o1n cm1o cm1i vcm rst ib1 vdd vss
+.subckt int1 vinp vinn s1p s1n a1p a1n o1p o1n cm1o cm1i vcm rst pd ib1 vdd vss
 
 * input resistors
 * Two segments of the RZ DAC's own 20 kohm unit, so Rin/Rdac holds at 2 over
@@ -104,7 +115,11 @@ XMVPP s1p rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 p
 XMVNN s1n rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16 nf=2  $ Ron 0.95 kohm with XMVPN at slow_cold, a third of the C1 short
 XMVPN s1n rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=49.16 ps=49.16 nf=2  $ lvt so it passes vcm at slow_cold
 
+* power-down inverter
+XMDI pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1  $ drives four minimum gates
+XMDP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1  $ slow edges are fine, pd is static
+
 * amplifier
-XOTA a1p a1n o1p o1n cm1o cm1i vcm ib1 vdd vss ota1
+XOTA a1p a1n o1p o1n cm1o cm1i vcm ib1 pd pdb vdd vss ota1
 
 .ends

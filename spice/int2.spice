@@ -1,6 +1,6 @@
 * SKYCID second integrator
 
-.subckt ota2 inp inn outp outn cmc vbcm ib vdd vss
+.subckt ota2 inp inn outp outn cmc vbcm ib pd pdb vdd vss
 
 * bias
 xmpd ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit pmos, 10 uA from ib2, long against Vds mismatch
@@ -25,15 +25,27 @@ xmncp outp vbnc sinkp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 p
 xmncn outn vbnc sinkn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA, long for output resistance
 xmkp sinkp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, whole sink under cmfb control
 xmkn sinkn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, whole sink under cmfb control
+
+* power-down
+* The gate rails go to their off rails. cmc needs no switch of its own,
+* since the reset joins cm2o to vbcm.
+xmdib ib pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pmos gate rail off
+xmdbp vbpc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pmos cascodes off
+xmdbn vbcm pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail and bias sinks off
+xmdbc vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nmos cascodes off
 .ends ota2
 
-.subckt int2 o1p o1n s2p s2n a2p a2n o2p o2n cm2o cm2i vcm rst p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdd vss
+.subckt int2 o1p o1n s2p s2n a2p a2n o2p o2n cm2o cm2i vcm rst pd p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdd vss
 
-xota a2p a2n o2p o2n cm2i vbcm ib2 vdd vss ota2
+xota a2p a2n o2p o2n cm2i vbcm ib2 pd pdb vdd vss ota2
 
 * reset inverter
 xmri rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum logic
 xmrp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ minimum logic
+
+* power-down inverter
+xmdi pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives two minimum gates
+xmdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives two minimum gates
 
 * sampling capacitors
 * Ci2 is crossed like C1, so the s2p side samples o1n to give v2 the sign of v1.

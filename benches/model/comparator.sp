@@ -22,7 +22,7 @@ rrst rsts rst 50
 * The comparator runs without the RZ DAC, cap DAC and clock generator that
 * its outputs drive in the modulator. With them both thresholds came out the
 * same at tt (steps of 0.06 mV), and the run took four times as long.
-xcmp o2p o2n clk rst dec decb d db rzw rsti vdd 0 comparator
+xcmp o2p o2n clk rst 0 dec decb d db rzw rsti vdd 0 comparator
 
 .control
 save v(o2p) v(o2n) v(dec)

@@ -9,9 +9,9 @@ crefp vrefp 0 100n
 vrefn vrefns 0 {vrefn}
 rrefn vrefns vrefn 50
 crefn vrefn 0 100n
-xbias ib1 ib2 vdd 0 bias
+xbias ib1 ib2 0 vdd 0 bias
 xdac 0 vdd 0 vrefp vrefn vcm s1p s1n vdd 0 rzdac
-xstage2 o1p o1n s2p s2n s2p s2n o2p o2n cm2 cm2 vcm vdd vdd 0 vdd 0 0 vdd 0 vdd ib2 vdd 0 int2
+xstage2 o1p o1n s2p s2n s2p s2n o2p o2n cm2 cm2 vcm vdd 0 vdd 0 vdd 0 0 vdd 0 vdd ib2 vdd 0 int2
 .ends surroundings
 
 * C1 leaves v1 without a DC path. A 0.16 Hz servo from v1 into s1 holds the
@@ -33,7 +33,7 @@ rcmu vcmsu vcmu 50
 ccmu vcmu 0 100n
 rvipu vcmu vinpu 50
 rvinu vcmu vinnu 50
-xu vinpu vinnu s1pu s1nu a1pu a1nu o1pu o1nu cmu cmu vcmu rst ibu vdd 0 int1
+xu vinpu vinnu s1pu s1nu a1pu a1nu o1pu o1nu cmu cmu vcmu rst 0 ibu vdd 0 int1
 xholdu s1pu s1nu o1pu o1nu v1hold
 xsuru s1pu s1nu o1pu o1nu ibu vcmu vdd surroundings
 * The DC loop closes through 1 kH, a corner near 2 Hz against s1.
@@ -48,7 +48,7 @@ rcmw vcmsw vcmw 50
 ccmw vcmw 0 100n
 rvipw vcmw vinpw 50
 rvinw vcmw vinnw 50
-xw vinpw vinnw s1pw s1nw a1pw a1nw o1pw o1nw cmw cmw vcmw rst ibw vdd 0 int1
+xw vinpw vinnw s1pw s1nw a1pw a1nw o1pw o1nw cmw cmw vcmw rst 0 ibw vdd 0 int1
 xholdw s1pw s1nw o1pw o1nw v1hold
 xsurw s1pw s1nw o1pw o1nw ibw vcmw vdd surroundings
 lpw s1pw a1pw 1k

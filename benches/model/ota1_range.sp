@@ -12,9 +12,9 @@ crefp vrefp 0 100n
 vrefn vrefns 0 {vrefn}
 rrefn vrefns vrefn 50
 crefn vrefn 0 100n
-xbias ib1 ib2 vdd 0 bias
+xbias ib1 ib2 0 vdd 0 bias
 xdac 0 vdd 0 vrefp vrefn vcm s1p s1n vdd 0 rzdac
-xstage2 o1p o1n s2p s2n s2p s2n o2p o2n cm2 cm2 vcm vdd vdd 0 vdd 0 0 vdd 0 vdd ib2 vdd 0 int2
+xstage2 o1p o1n s2p s2n s2p s2n o2p o2n cm2 cm2 vcm vdd 0 vdd 0 vdd 0 0 vdd 0 vdd ib2 vdd 0 int2
 .ends surroundings
 
 vdd vdd 0 {vdd}
@@ -29,7 +29,7 @@ rvin vcm vinn 50
 vgate gates vcm pwl(0 0 @RAMP_PWL@)
 ra1p gates a1p 50
 ra1n vcm a1n 50
-xdut vinp vinn s1p s1n a1p a1n o1p o1n cm1 cm1 vcm rst ib1 vdd 0 int1
+xdut vinp vinn s1p s1n a1p a1n o1p o1n cm1 cm1 vcm rst 0 ib1 vdd 0 int1
 xsur s1p s1n o1p o1n ib1 vcm vdd surroundings
 
 .control

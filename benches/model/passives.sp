@@ -13,7 +13,7 @@ rrefn vrefns vrefn 50
 crefn vrefn 0 100n
 
 * int1: 0.4 V differential input, a1 at vcm, o1 held with an AC drive on o1n
-xbias ib1 ib2 vdd 0 bias
+xbias ib1 ib2 0 vdd 0 bias
 vinp vinps 0 {vcm + 0.2}
 rinp vinps vinp 50
 vinn vinns 0 {vcm - 0.2}
@@ -22,7 +22,7 @@ vo1p o1ps 0 dc {vcm}
 ro1p o1ps o1p 50
 vo1n o1ns 0 dc {vcm} ac 1
 ro1n o1ns o1n 50
-xint1 vinp vinn s1p s1n vcm vcm o1p o1n cm1 cm1 vcm rst ib1 vdd 0 int1
+xint1 vinp vinn s1p s1n vcm vcm o1p o1n cm1 cm1 vcm rst 0 ib1 vdd 0 int1
 vsp s1p vcm 0
 vsn s1n vcm 0
 

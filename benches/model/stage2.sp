@@ -10,7 +10,7 @@ crn vrefn 0 100n
 vcm vcms 0 {vcm}
 rcm vcms vcm 50
 ccm vcm 0 100n
-xbias ib1 ib2 vdd 0 bias
+xbias ib1 ib2 0 vdd 0 bias
 
 vclk clks 0 pulse(0 {vdd} @CLOCK_DELAY@ 200p 200p @CLOCK_HIGH@ @PERIOD@)
 rclk clks clk 50
@@ -18,11 +18,11 @@ rclk clks clk 50
 * o1p, o1n, dec, decb and reset
 @STIMULUS@
 
-xck clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clockgen
-xdut o1p o1n s2p s2n s2p s2n o2p o2n cm2 cm2 vcm rst p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdd 0 int2
+xck clk 0 p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clockgen
+xdut o1p o1n s2p s2n s2p s2n o2p o2n cm2 cm2 vcm rst 0 p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdd 0 int2
 xdac dec decb p1 p1b p2 p2b vrefp vrefn vcm s2p s2n vdd 0 capdac
 * the comparator loads o2 as in the modulator, its decisions go nowhere
-xcmp o2p o2n clk rst cdec cdecb cd cdb crzw crsti vdd 0 comparator
+xcmp o2p o2n clk rst 0 cdec cdecb cd cdb crzw crsti vdd 0 comparator
 
 .control
 save v(o1p) v(o1n) v(o2p) v(o2n) v(p1e) v(p2e) v(dec)

@@ -32,17 +32,17 @@ Ro2p o2psrc o2p 50
 Vo2n o2nsrc 0 PULSE({vcm + 20m} {vcm - 20m} {tclk + 2.5*tper} 1n 1n {tper - 1n} {2*tper})
 Ro2n o2nsrc o2n 50
 
-Xcmp o2p o2n clk rst dec decb d db rzw rsti vdd vss comparator
+Xcmp o2p o2n clk rst 0 dec decb d db rzw rsti vdd vss comparator
 Xdac d db rzw vrefp vrefn vcm s1p s1n vdd vss rzdac
-Xck clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss clockgen
+Xck clk 0 p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss clockgen
 
 * int1 on s1, int2 and the cap DAC on the phases and dec
 Vin vinsrc 0 {vcm}
 Rinp vinsrc vinp 50
 Rinn vinsrc vinn 50
-Xbias ib1 ib2 vdd vss bias
-Xint1 vinp vinn s1p s1n s1p s1n o1p o1n cm1 cm1 vcm rsti ib1 vdd vss int1
-Xint2 o1p o1n s2p s2n s2p s2n o2pi o2ni cm2 cm2 vcm rsti p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdd vss int2
+Xbias ib1 ib2 0 vdd vss bias
+Xint1 vinp vinn s1p s1n s1p s1n o1p o1n cm1 cm1 vcm rsti 0 ib1 vdd vss int1
+Xint2 o1p o1n s2p s2n s2p s2n o2pi o2ni cm2 cm2 vcm rsti 0 p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdd vss int2
 Xcapdac dec decb p1 p1b p2 p2b vrefp vrefn vcm s2p s2n vdd vss capdac
 
 .tran 50p @STOP@ 0 @MAX_STEP@
