@@ -15,22 +15,34 @@ sys.path.insert(0, str(ROOT))
 
 from skycid.model import prototype  # noqa: E402
 
-RATIO = 64
 SOURCES = [ROOT / "rtl" / "sinc3.sv", ROOT / "benches" / "decimator_tb.sv"]
 TIMEOUT_S = 300
 
-# Stream lengths in bits, in the bench's order. A stream cut short by the
-# next one's reset gives only its whole decimation periods.
+# osr codes in the bench's order, and the ratio of each
+MODES = [1, 0, 3, 2]
+WITHHELD = 3
+SINE_BITS = 16384
+DC_BITS = 8192
+
+
+def ratio(osr):
+    return 32 << osr
+
+
+# Stream lengths in bits for a ratio R, in the bench's order. A stream cut
+# short by the next one's reset gives only its whole words, less the three
+# withheld after reset.
 STREAMS = {
-    "constant_one": 2048,
-    "constant_zero": 2048,
-    "alternating": 2048,
-    "square": 4096,
-    "random": 16384,
-    "random_cut_37": 357,
-    "random_cut_63": 511,
-    "sine": 16384,
-    "dc": 8192,
+    "constant_one": lambda r: 32 * r,
+    "constant_zero": lambda r: 32 * r,
+    "alternating": lambda r: 32 * r,
+    "square": lambda r: 64 * r,
+    "random": lambda r: 256 * r,
+    "random_cut_mid": lambda r: 5 * r + r // 2 + 5,
+    "random_cut_end": lambda r: 8 * r - 1,
+    "sine": lambda r: SINE_BITS,
+    "dc": lambda r: DC_BITS,
+    "osr_held": lambda r: 12 * r + r // 4,
 }
 
 # Model-made streams: a -6 dBFS tone with 21 periods in the record, and a DC input
@@ -38,7 +50,7 @@ SINE_AMPLITUDE = 0.5
 SINE_PERIODS = 21
 DC_LEVEL = -0.7
 
-STREAM_LINE = re.compile(r"stream (\w+) bits (\d+) outputs (\d+) failures (\d+) unknown (\d+)")
+STREAM_LINE = re.compile(r"stream (\w+) osr (\d) bits (\d+) outputs (\d+) failures (\d+) unknown (\d+)")
 DONE_LINE = re.compile(r"done failures (\d+) unknown_outputs (\d+)")
 MISMATCH_LINE = re.compile(r"mismatch: \S.*")
 
@@ -47,12 +59,22 @@ class BenchError(Exception):
     pass
 
 
+def expected_streams():
+    """(name, osr, bits, outputs) of every stream, in the bench's order."""
+    rows = []
+    for osr in MODES:
+        for name, length in STREAMS.items():
+            bits = length(ratio(osr))
+            rows.append((name, osr, bits, max(bits // ratio(osr) - WITHHELD, 0)))
+    return rows
+
+
 def read_log(text):
     """Failures and unknown outputs from the bench's output.
 
     Every line must be a mismatch report, a stream summary or the final
-    total. Every stream must appear once, in order and at full length, and the
-    total must add up.
+    total. Every stream must appear once in each mode, in order and at full
+    length with its full words, and the total must add up.
     """
     streams = []
     done = None
@@ -71,16 +93,17 @@ def read_log(text):
 
     if done is None:
         raise BenchError("the bench did not finish (no final total)")
-    names = [stream[0] for stream in streams]
-    if names != list(STREAMS):
-        raise BenchError(f"the bench ran streams {names}, expected {list(STREAMS)}")
-    for name, bits, outputs, _, _ in streams:
-        if bits != STREAMS[name] or outputs != bits // RATIO:
-            raise BenchError(f"stream {name} ran {bits} bits and {outputs} outputs, "
-                             f"expected {STREAMS[name]} and {STREAMS[name] // RATIO}")
+    ran = [stream[:4] for stream in streams]
+    expected = expected_streams()
+    if len(ran) != len(expected):
+        raise BenchError(f"the bench ran {len(ran)} streams, expected {len(expected)}")
+    for got, wanted in zip(ran, expected):
+        if got != wanted:
+            raise BenchError("stream {} osr {} ran {} bits and {} outputs, ".format(*got)
+                             + "expected {} osr {} with {} bits and {} outputs".format(*wanted))
 
     failures, unknown = done
-    if failures != sum(stream[3] for stream in streams) or unknown != sum(stream[4] for stream in streams):
+    if failures != sum(stream[4] for stream in streams) or unknown != sum(stream[5] for stream in streams):
         raise BenchError("the final total is not the sum of the streams")
     if (failures + unknown > 0) != (mismatches > 0):
         raise BenchError(f"{mismatches} mismatch reports with {failures} failures "
@@ -93,10 +116,10 @@ def write_bits(path, y):
 
 
 def write_stimulus(folder):
-    n = np.arange(STREAMS["sine"])
+    n = np.arange(SINE_BITS)
     tone = SINE_AMPLITUDE * np.sin(2 * np.pi * SINE_PERIODS * n / len(n))
     write_bits(folder / "sine.mem", prototype(tone)[2])
-    write_bits(folder / "dc.mem", prototype(np.full(STREAMS["dc"], DC_LEVEL))[2])
+    write_bits(folder / "dc.mem", prototype(np.full(DC_BITS, DC_LEVEL))[2])
 
 
 def run(folder):

@@ -1,34 +1,39 @@
-// Self-checking bench of rtl/sinc3.sv against a direct-form sinc3 FIR.
+// Self-checking bench of rtl/sinc3.sv in its four modes against the direct-form sinc3 FIR.
 
 `timescale 1ns / 1ps
 
 module decimator_tb;
 
-    localparam int RATIO = 64;
-    localparam int TAPS = 3 * (RATIO - 1) + 1;
-    localparam int FULL_SCALE = RATIO ** 3;
-    localparam int HISTORY = 256;
+    localparam int MODES = 4;
+    localparam int MAX_RATIO = 256;
+    localparam int MAX_TAPS = 3 * (MAX_RATIO - 1) + 1;
+    localparam int HISTORY = 1024;
+    localparam int FULL_SCALE = 1 << 22;
     localparam int MAX_REPORTS = 20;
 
-    // The output that valid marks after rising edge k is the FIR at input
+    // The word that valid marks after rising edge k is the FIR at input
     // sample k - 3, because each of the three integrators is a register. The
     // bench holds the CIC to exactly this alignment.
     localparam int LAG = 3;
 
-    // streams
-    localparam int STREAMS = 9;
+    // streams, run once in each mode
+    localparam int STREAMS = 10;
     typedef enum int {ONE, ZERO, ALTERNATE, SQUARE, RANDOM, FILE_SINE, FILE_DC} source_t;
     localparam int SQUARE_HALF_PERIOD = 97;
     localparam int SINE_BITS = 16384;
     localparam int DC_BITS = 8192;
 
-    string   names       [STREAMS];
-    int      lengths     [STREAMS];
-    int      resets      [STREAMS];
-    source_t sources     [STREAMS];
-    int      outputs     [STREAMS];
-    int      failures    [STREAMS];
-    int      unknowns    [STREAMS];
+    // The ratio falls and rises across a reset in this order.
+    int order [MODES] = '{1, 0, 3, 2};
+
+    string   names    [STREAMS];
+    int      resets   [STREAMS];
+    source_t sources  [STREAMS];
+    logic    moving   [STREAMS];
+    int      lengths  [MODES][STREAMS];
+    int      outputs  [MODES][STREAMS];
+    int      failures [MODES][STREAMS];
+    int      unknowns [MODES][STREAMS];
 
     logic sine_bits [SINE_BITS];
     logic dc_bits   [DC_BITS];
@@ -38,8 +43,9 @@ module decimator_tb;
     // clock and device
     logic clk = 1'b0;
     logic rst_n = 1'b0;
+    logic [1:0] osr = 2'bxx;
     logic bs = 1'bx;
-    logic signed [19:0] data;
+    logic signed [23:0] data;
     logic valid;
 
     always #24.414 clk = ~clk;
@@ -47,14 +53,18 @@ module decimator_tb;
     sinc3 dut (
         .clk   (clk),
         .rst_n (rst_n),
+        .osr   (osr),
         .bs    (bs),
         .data  (data),
         .valid (valid)
     );
 
     // reference model
-    int taps    [TAPS];
+    int taps    [MAX_TAPS];
     int history [HISTORY];
+    int tap_count;
+    int mode;
+    int ratio;
     int count;
     int stream;
     int reports;
@@ -66,21 +76,33 @@ module decimator_tb;
     logic expect_valid;
     int   expect_data;
     int   expect_level;
+    int   expect_mode;
     int   expect_stream;
-    int   expect_output;
+    int   expect_word;
     int   expect_sample;
 
     task automatic make_taps;
-        int pair [2 * RATIO - 1];
-        for (int k = 0; k < 2 * RATIO - 1; k++)
-            pair[k] = (k < RATIO ? k : 2 * RATIO - 2 - k) + 1;
-        for (int k = 0; k < TAPS; k++) begin
+        int pair [2 * MAX_RATIO - 1];
+        tap_count = 3 * (ratio - 1) + 1;
+        for (int k = 0; k < 2 * ratio - 1; k++)
+            pair[k] = (k < ratio ? k : 2 * ratio - 2 - k) + 1;
+        for (int k = 0; k < tap_count; k++) begin
             taps[k] = 0;
-            for (int j = 0; j < RATIO; j++)
-                if (k - j >= 0 && k - j < 2 * RATIO - 1)
+            for (int j = 0; j < ratio; j++)
+                if (k - j >= 0 && k - j < 2 * ratio - 1)
                     taps[k] += pair[k - j];
         end
     endtask
+
+    // FIR sum (full scale +-ratio^3) to the output word (full scale +-2^22)
+    function automatic int scale(input int sum, input int code);
+        case (code)
+            0:       return sum << 7;
+            1:       return sum << 4;
+            2:       return sum << 1;
+            default: return sum >>> 2;
+        endcase
+    endfunction
 
     task automatic report(input string text);
         string where;
@@ -89,7 +111,7 @@ module decimator_tb;
         else
             where = $sformatf("sample %0d", expect_sample);
         if (reports < MAX_REPORTS)
-            $display("mismatch: %s %s: %s", names[expect_stream], where, text);
+            $display("mismatch: %s osr %0d %s: %s", names[expect_stream], expect_mode, where, text);
         reports++;
     endtask
 
@@ -100,27 +122,28 @@ module decimator_tb;
         // Icarus 13 can return 1 from $isunknown on a concatenation once
         // $sformatf has printed one of its parts, so each output is tested alone.
         if ($isunknown(data) || $isunknown(valid)) begin
-            unknowns[expect_stream]++;
+            unknowns[expect_mode][expect_stream]++;
             report($sformatf("unknown output, data %b valid %b", data, valid));
         end
 
         if (expect_valid)
-            outputs[expect_stream]++;
+            outputs[expect_mode][expect_stream]++;
 
         if (valid !== expect_valid) begin
-            failures[expect_stream]++;
+            failures[expect_mode][expect_stream]++;
             report($sformatf("valid %b, expected %b", valid, expect_valid));
         end else if (expect_valid && data !== expect_data) begin
-            failures[expect_stream]++;
-            report($sformatf("output %0d is %0d, reference %0d", expect_output, data, expect_data));
+            failures[expect_mode][expect_stream]++;
+            report($sformatf("word %0d is %0d, reference %0d", expect_word, data, expect_data));
         end else if (expect_valid && expect_level != 0 && data !== expect_level) begin
-            failures[expect_stream]++;
-            report($sformatf("output %0d is %0d, full scale %0d", expect_output, data, expect_level));
+            failures[expect_mode][expect_stream]++;
+            report($sformatf("word %0d is %0d, full scale %0d", expect_word, data, expect_level));
         end
     endtask
 
     task automatic predict(input int level);
         int sum;
+        expect_mode = mode;
         expect_stream = stream;
         expect_sample = rst_n ? count : -1;
         if (!rst_n) begin
@@ -130,37 +153,41 @@ module decimator_tb;
             return;
         end
 
+        // A word is valid once the oldest tap of its window lies at or
+        // after the first sample since reset.
         history[count % HISTORY] = bs ? 1 : -1;
-        expect_valid = (count % RATIO == RATIO - 1);
-        expect_output = count / RATIO;
-        expect_level = (count - LAG >= TAPS - 1) ? level : 0;
+        expect_word = count / ratio;
+        expect_valid = count % ratio == ratio - 1 && count - LAG - (tap_count - 1) >= 0;
+        expect_level = level;
         if (expect_valid) begin
             sum = 0;
-            for (int j = 0; j < TAPS && count - LAG - j >= 0; j++)
+            for (int j = 0; j < tap_count; j++)
                 sum += taps[j] * history[(count - LAG - j) % HISTORY];
-            expect_data = sum;
+            expect_data = scale(sum, mode);
         end
         count++;
     endtask
 
     // Check the last edge's outputs, then set up the next edge.
-    task automatic cycle(input logic reset_n, input logic value, input int level);
+    task automatic cycle(input logic reset_n, input logic [1:0] code, input logic value, input int level);
         @(negedge clk);
         check;
         rst_n = reset_n;
+        osr = code;
         bs = value;
         predict(level);
     endtask
 
     task automatic add(input int index, input string name, input source_t source, input int length,
-                       input int reset_cycles);
+                       input int reset_cycles, input logic osr_moves);
         names[index] = name;
         sources[index] = source;
-        lengths[index] = length;
+        lengths[mode][index] = length;
         resets[index] = reset_cycles;
-        outputs[index] = 0;
-        failures[index] = 0;
-        unknowns[index] = 0;
+        moving[index] = osr_moves;
+        outputs[mode][index] = 0;
+        failures[mode][index] = 0;
+        unknowns[mode][index] = 0;
     endtask
 
     function automatic logic next_bit(input source_t source, input int n);
@@ -176,29 +203,25 @@ module decimator_tb;
         endcase
     endfunction
 
+    // osr outside reset: the three other codes and X in turn, a word each
+    function automatic logic [1:0] stray_code(input int n);
+        int step;
+        step = (n / ratio) % 4;
+        return step == 3 ? 2'bxx : 2'((mode + 1 + step) % 4);
+    endfunction
+
     initial begin
         int level;
         int bad_bits;
-
-        // Every stream starts with a reset, which cuts the one before it in
-        // mid-run. The two cut streams put that reset at phase 37 and on an
-        // output edge (phase 63).
-        add(0, "constant_one",  ONE,       RATIO * 32,      3);
-        add(1, "constant_zero", ZERO,      RATIO * 32,      2);
-        add(2, "alternating",   ALTERNATE, RATIO * 32,      2);
-        add(3, "square",        SQUARE,    RATIO * 64,      2);
-        add(4, "random",        RANDOM,    RATIO * 256,     2);
-        add(5, "random_cut_37", RANDOM,    RATIO * 5 + 37,  1);
-        add(6, "random_cut_63", RANDOM,    RATIO * 7 + 63,  1);
-        add(7, "sine",          FILE_SINE, SINE_BITS,       1);
-        add(8, "dc",            FILE_DC,   DC_BITS,         2);
+        logic [1:0] code;
 
         reports = 0;
         bad_bits = 0;
         armed = 1'b0;
+        mode = order[0];
         stream = 0;
+        expect_mode = mode;
         expect_stream = 0;
-        make_taps;
 
         // model-made streams
         if (!$value$plusargs("sine=%s", sine_file) || !$value$plusargs("dc=%s", dc_file)) begin
@@ -211,20 +234,46 @@ module decimator_tb;
             bad_bits += $isunknown(sine_bits[n]);
         for (int n = 0; n < DC_BITS; n++)
             bad_bits += $isunknown(dc_bits[n]);
-        if (bad_bits > 0) begin
-            $display("mismatch: %0d stimulus bits are not 0 or 1", bad_bits);
-            failures[7] += bad_bits;
-        end
 
-        // X on bs during reset must not reach the registers.
-        for (stream = 0; stream < STREAMS; stream++) begin
-            // A constant stream must also settle at exactly +-2^18, which
-            // a register one bit short wraps to -2^18.
-            level = sources[stream] == ONE ? FULL_SCALE : sources[stream] == ZERO ? -FULL_SCALE : 0;
-            repeat (resets[stream])
-                cycle(1'b0, 1'bx, 0);
-            for (int n = 0; n < lengths[stream]; n++)
-                cycle(1'b1, next_bit(sources[stream], n), level);
+        for (int m = 0; m < MODES; m++) begin
+            mode = order[m];
+            ratio = 32 << mode;
+            make_taps;
+
+            // Every stream starts with a reset, which cuts the one before it
+            // in mid-run. The two cut streams put that reset in mid-word and
+            // on an output edge, and the last stream of a mode is cut by the
+            // next mode's reset. While osr_held runs, osr takes the other
+            // codes and X, which must change nothing.
+            add(0, "constant_one",   ONE,       32 * ratio,                 3, 1'b0);
+            add(1, "constant_zero",  ZERO,      32 * ratio,                 2, 1'b0);
+            add(2, "alternating",    ALTERNATE, 32 * ratio,                 2, 1'b0);
+            add(3, "square",         SQUARE,    64 * ratio,                 2, 1'b0);
+            add(4, "random",         RANDOM,    256 * ratio,                2, 1'b0);
+            add(5, "random_cut_mid", RANDOM,    5 * ratio + ratio / 2 + 5,  1, 1'b0);
+            add(6, "random_cut_end", RANDOM,    8 * ratio - 1,              1, 1'b0);
+            add(7, "sine",           FILE_SINE, SINE_BITS,                  1, 1'b0);
+            add(8, "dc",             FILE_DC,   DC_BITS,                    2, 1'b0);
+            add(9, "osr_held",       RANDOM,    12 * ratio + ratio / 4,     2, 1'b1);
+
+            if (m == 0 && bad_bits > 0) begin
+                $display("mismatch: %0d stimulus bits are not 0 or 1", bad_bits);
+                failures[mode][7] += bad_bits;
+            end
+
+            // X on bs, and on osr before the last reset cycle, must not
+            // reach the registers.
+            for (stream = 0; stream < STREAMS; stream++) begin
+                // A constant stream must also settle at exactly +-2^22,
+                // which a register one bit short wraps to -2^22.
+                level = sources[stream] == ONE ? FULL_SCALE : sources[stream] == ZERO ? -FULL_SCALE : 0;
+                for (int r = 1; r <= resets[stream]; r++)
+                    cycle(1'b0, r == resets[stream] ? 2'(mode) : 2'bxx, 1'bx, 0);
+                for (int n = 0; n < lengths[mode][stream]; n++) begin
+                    code = moving[stream] ? stray_code(n) : 2'(mode);
+                    cycle(1'b1, code, next_bit(sources[stream], n), level);
+                end
+            end
         end
         @(negedge clk);
         check;
@@ -232,12 +281,15 @@ module decimator_tb;
         // summary
         total_failures = 0;
         total_unknowns = 0;
-        for (int k = 0; k < STREAMS; k++) begin
-            $display("stream %s bits %0d outputs %0d failures %0d unknown %0d",
-                     names[k], lengths[k], outputs[k], failures[k], unknowns[k]);
-            total_failures += failures[k];
-            total_unknowns += unknowns[k];
-        end
+        for (int m = 0; m < MODES; m++)
+            for (int k = 0; k < STREAMS; k++) begin
+                mode = order[m];
+                $display("stream %s osr %0d bits %0d outputs %0d failures %0d unknown %0d",
+                         names[k], mode, lengths[mode][k], outputs[mode][k], failures[mode][k],
+                         unknowns[mode][k]);
+                total_failures += failures[mode][k];
+                total_unknowns += unknowns[mode][k];
+            end
         $display("done failures %0d unknown_outputs %0d", total_failures, total_unknowns);
         $finish(0);
     end

@@ -12,7 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
-WORK = ROOT / "build" / "flow"
+# Under signoff every run has a folder of its own, so two runs never share one.
+WORK = Path(os.environ["SIGNOFF_DIR"]) / "flow" if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
 CORES = 2
 FLOW_MINUTES = 45
 
@@ -87,6 +88,34 @@ def count_violations(report, log):
     return entries
 
 
+def read_area(log):
+    """Standard-cell area (um2, fill excluded) from the final report's log.
+
+    The flow's design area line is checked against its own table of cell
+    types, total less fill.
+    """
+    found = re.findall(r"^Design area (\S+) um\^2 \S+% utilization\.$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"final report: {len(found)} lines of design area, not one")
+    table = {}
+    for kind in ("Fill cell", "Total"):
+        rows = re.findall(rf"^  {kind} +\d+ +(\S+)$", log, re.MULTILINE)
+        if len(rows) != 1:
+            raise FlowError(f"final report: {len(rows)} rows of {kind.lower()} in the cell type table, not one")
+        table[kind] = rows[0]
+    try:
+        area, total, fill = float(found[0]), float(table["Total"]), float(table["Fill cell"])
+    except ValueError:
+        raise FlowError(f"final report: design area {found[0]!r} or the cell table is not a number") from None
+    if not math.isfinite(area) or area <= 0:
+        raise FlowError(f"final report: design area is {found[0]}")
+    # The area line is rounded to whole um2.
+    if abs(area - (total - fill)) > 1:
+        raise FlowError(f"final report: design area {found[0]} um2, but the cell table gives "
+                        f"{total - fill:.2f} um2 without fill")
+    return area
+
+
 def run(command, log, cwd, minutes):
     with open(log, "w") as out:
         try:
@@ -155,10 +184,12 @@ def main():
         slacks[corner] = worst_slack(read(report))
 
     violations = count_violations(read(reports / "5_route_drc.rpt"), read(logs / "5_2_route.log"))
+    area = read_area(read(logs / "6_report.log"))
 
     print(f"slack_slow_ns = {slacks['slow']:.4f}")
     print(f"slack_fast_ns = {slacks['fast']:.4f}")
     print(f"route_violations = {violations}")
+    print(f"area_um2 = {area:.0f}")
 
 
 if __name__ == "__main__":

@@ -94,6 +94,43 @@ def test_bad_drc_report_fails(report, log):
         flow_run.count_violations(report, log)
 
 
+# Area from the final report
+
+def test_area_read_exactly():
+    assert flow_run.read_area(case("flow_final_report.log")) == 14350
+
+
+def test_area_within_rounding_of_the_table():
+    text = case("flow_final_report.log").replace("Design area 14350 um^2", "Design area 14351 um^2")
+    assert flow_run.read_area(text) == 14351
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: "",
+    lambda text: text.replace("Design area 14350 um^2 45% utilization.\n", ""),
+    lambda text: text + "Design area 14350 um^2 45% utilization.\n",
+    lambda text: text.replace("Design area 14350", "Design area 1435O"),
+    lambda text: text.replace("Design area 14350", "Design area 0"),
+    lambda text: text.replace("Design area 14350", "Design area 31799"),
+    lambda text: text.replace("Design area 14350", "Design area 28700"),
+    lambda text: text.replace("  Fill cell                              3076   17449.24\n", ""),
+    lambda text: text.replace("   31799.25", "   3l799.25"),
+], ids=["empty", "no_area", "two_areas", "garbled_area", "zero_area", "fill_counted", "doubled",
+        "no_fill_row", "garbled_total"])
+def test_bad_area_fails(edit):
+    with pytest.raises(FlowError):
+        flow_run.read_area(edit(case("flow_final_report.log")))
+
+
+# Work folder
+
+def test_work_folder_follows_signoff(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert load("flow_run_signoff", "flow/run.py").WORK == tmp_path / "flow"
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert load("flow_run_make", "flow/run.py").WORK == ROOT / "build" / "flow"
+
+
 # Missing inputs
 
 def test_missing_report_fails(tmp_path):
@@ -107,3 +144,4 @@ def test_script_fails_without_flow_home():
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "slack_" not in result.stdout
+    assert "area_" not in result.stdout
