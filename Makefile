@@ -4,14 +4,27 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gds plots sim test check signoff flow crossings mismatch sine model-crossings clean
+.PHONY: all gds netlists plots sim test check signoff flow crossings mismatch sine model-crossings clean
 
-all: gds test
+all: netlists test
 
 gds: build/gds/int1.gds
 
 build/gds/int1.gds: layout/int1.py
 	$(KLAYOUT_PYTHON) layout/int1.py
+
+# The benches simulate int1 from Magic's extraction with each device's fingers
+# merged back into the schematic's devices, every wiring capacitor kept.
+# Magic's netlist comes from a configuration outside signoff/, since signoff
+# refuses to extract a cell whose merged netlist is still missing.
+netlists: build/merged/int1.spice
+
+build/extracted/int1.spice: build/gds/int1.gds spice/int1.spice extra/int1_magic.toml
+	signoff extract extra/int1_magic.toml int1
+
+build/merged/int1.spice: build/extracted/int1.spice spice/int1.spice layout/merge_fingers.py
+	@mkdir -p $(@D)
+	$(PYTHON) layout/merge_fingers.py int1 spice/int1.spice build/extracted/int1.spice $@
 
 # The model's plots take tt's block parameters and the sndr row from the
 # last signoff run of signoff/skycid.toml.
@@ -19,13 +32,19 @@ SIGNOFF_OUT := build/signoff/skycid
 MODEL_PARAMETERS ?= $(SIGNOFF_OUT)/spec/model/tt/parameters.txt
 VALUES ?= $(SIGNOFF_OUT)/spec/values.csv
 
-plots: doc/int1_layout.png
+plots: doc/int1_layout.png $(MODEL_PARAMETERS) $(VALUES)
 	$(PYTHON) -m skycid.plots $(MODEL_PARAMETERS) $(VALUES) doc
+
+# Without a signoff run to read, the plots start one (about 40 minutes on 8 cores)
+$(VALUES): | netlists
+	signoff run signoff/skycid.toml
+
+$(MODEL_PARAMETERS): | $(VALUES)
 
 doc/int1_layout.png: build/gds/int1.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py build/gds/int1.gds $@
 
-sim:
+sim: netlists
 	signoff sim signoff/skycid.toml dc --corner tt
 
 test:
@@ -35,12 +54,12 @@ test:
 flow:
 	$(PYTHON) flow/run.py
 
-signoff: gds
+signoff: netlists
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-check: gds test signoff
+check: netlists test signoff
 
 # Runs outside CI, from extra/crossings.toml. Each command gets its own
 # folder, since runs of one configuration and bench share the default one.
@@ -53,7 +72,7 @@ SCHEMATIC ?=
 
 # dc runs once per crossing at the corner's own temperature. --samples 0
 # keeps the mismatch row of dc from running at the crossings too.
-crossings: gds
+crossings: netlists
 	@status=0; \
 	signoff sim $(EXTRA) $(SHORT_BENCHES) --corner $(CROSSINGS) --at temp=-40,85 $(SCHEMATIC) -j $(JOBS) \
 		--out build/extra/crossings_short || status=1; \
@@ -63,16 +82,22 @@ crossings: gds
 
 # Neither bench has a row with samples, so --samples 30 adds 30 sample runs
 # beside the plain ones, at each temperature.
-mismatch: gds
+mismatch: netlists
 	signoff sim $(EXTRA) loop_delay int1_loop --corner tt --at temp=-40,85 --samples 30 $(SCHEMATIC) -j $(JOBS) \
 		--out build/extra/mismatch
 
-sine: gds
+sine: netlists
 	signoff sim $(EXTRA) sine --corner slow_fast_passives $(SCHEMATIC) -j 1 --out build/extra/sine
 
 # The model bench at the crossings (outside CI)
-model-crossings: gds
+model-crossings: netlists
 	signoff sim $(EXTRA) model --corner $(CROSSINGS) -j 3 --out build/extra/model_crossings
 
 clean:
 	rm -rf build .pytest_cache
+
+# How far the model's seed means move for one unit in the last printed digit
+# of each block parameter (outside CI); MODEL_PARAMETERS names the run
+.PHONY: model-sensitivity
+model-sensitivity:
+	$(PYTHON) extra/model_sensitivity.py $(MODEL_PARAMETERS)

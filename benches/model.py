@@ -33,11 +33,15 @@ def main():
     values = model.read_parameters(folder / "parameters.txt")
     p = model.corner_parameters(values, temperature, kit.mim_mismatch(MIM_UNIT_SIDE, MIM_UNIT_SIDE))
     print("\n".join(lines))
+    for name in blocks.NOISE_BANDS:
+        print(f"{name}_uv = {1e6 * measured[name]:.4g}")
+    print(f"noise_fit_error = {measured['noise_fit_error']:.3g}")
     print(f"theta = {p.theta:.4f}")
     print(f"width = {p.width:.4f}")
     runs = cpu_seconds()
 
     figures, _ = model.figures(p)
+    print(f"seeds = {len(model.SEEDS)}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if "largest_stable_dbfs" not in figures:

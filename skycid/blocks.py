@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import nnls
 
 from .measure import FIGURE_LINE, MeasureError, read_wrdata, unity_gain_frequency
 from .transform import PERIOD
@@ -19,7 +20,8 @@ DECKS = Path(__file__).resolve().parent.parent / "benches" / "model"
 CLOCK_DELAY = 20e-9
 EDGE = 200e-12
 BAND_LOW = 10.0
-BAND_HIGH = 160e3
+# upper edges of the noise integrals, fs/(2R) for R = 64, 128 and 256
+NOISE_BANDS = {"noise_rms_160k": 160e3, "noise_rms_80k": 80e3, "noise_rms_40k": 40e3}
 TIMEOUT = 900
 
 # The kit's ngspice init, as signoff writes it for its own decks.
@@ -571,11 +573,33 @@ def timing(values):
 
 # Noise
 
-def noise(values):
-    rms = values["noise_rms"]
-    if rms <= 0:
-        raise MeasureError("noise is not positive")
-    return {"noise_density": rms / math.sqrt(BAND_HIGH - BAND_LOW), "noise_rms": rms}
+def noise(values, tolerance=0.03):
+    """White and 1/f input noise, w^2 (1 + fc/f), from the noise integrated
+    from BAND_LOW to each edge of NOISE_BANDS.
+
+    An integral to B is w^2 (B - f0) + w^2 fc ln(B / f0), which is linear in
+    w^2 and w^2 fc. Both are fitted by non-negative least squares relative
+    to each integral, and the fit must give every integral within
+    `tolerance`.
+    """
+    edges = np.array(list(NOISE_BANDS.values()))
+    rms = np.array([values[name] for name in NOISE_BANDS])
+    if not np.all(np.isfinite(rms)) or np.any(rms <= 0):
+        raise MeasureError("a noise integral is not positive")
+    order = np.argsort(edges)
+    if np.any(np.diff(rms[order]) <= 0):
+        raise MeasureError("the noise does not grow with the band")
+    power = rms ** 2
+    basis = np.column_stack([edges - BAND_LOW, np.log(edges / BAND_LOW)]) / power[:, None]
+    (white, flicker), _ = nnls(basis, np.ones(edges.size))
+    if white <= 0:
+        raise MeasureError("the noise fit has no white part")
+    worst = float(np.max(np.abs(np.sqrt(basis @ [white, flicker]) - 1)))
+    if worst > tolerance:
+        raise MeasureError(f"white and 1/f noise miss a band's integral by {100 * worst:.1f} %")
+    result = {"noise_white": math.sqrt(white), "noise_corner": flicker / white, "noise_fit_error": worst}
+    result.update({name: float(value) for name, value in zip(NOISE_BANDS, rms)})
+    return result
 
 
 # All runs
@@ -632,8 +656,9 @@ def measure(folder, report=None):
     run = simulate("timing", timing_deck_values())
     result.update(timing(read_prints(run.log, TIMING)))
 
-    run = simulate("noise", {"BAND_LOW": f"{BAND_LOW:g}", "BAND_HIGH": f"{BAND_HIGH:g}"})
-    result.update(noise(read_prints(run.log, ("noise_rms",))))
+    edges = {"BAND_" + name.split("_")[-1].upper(): f"{edge:g}" for name, edge in NOISE_BANDS.items()}
+    run = simulate("noise", {"BAND_LOW": f"{BAND_LOW:g}", **edges})
+    result.update(noise(read_prints(run.log, tuple(NOISE_BANDS))))
 
     result = {name: float(value) for name, value in result.items()}
     for name, value in result.items():

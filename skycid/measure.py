@@ -102,6 +102,40 @@ def sndr_db(samples, fs, band, signal_bins=4):
     return float(10 * np.log10(signal / noise))
 
 
+def sndr_in_bands_db(samples, fs, bands, signal_bins=4):
+    """SNDR of one tone in each band [0, band] of one record, as sndr_db
+    counts it, in the order of `bands`.
+
+    The tone is the largest bin of the widest band, and it and its signal
+    bins must lie inside the narrowest, so that every band holds the same
+    signal. Noise and distortion are the rest of each band.
+    """
+    samples = record(samples)
+    bands = [float(band) for band in bands]
+    if not bands or min(bands) <= 0 or max(bands) > fs / 2:
+        raise MeasureError("bands must lie between 0 and fs/2")
+    length = samples.size
+    spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * blackmanharris(length, sym=False))) ** 2
+    lasts = [int(band / fs * length) for band in bands]
+    if min(lasts) <= 2 * signal_bins + 2:
+        raise MeasureError("band holds too few bins")
+    widest = spectrum[:max(lasts) + 1].copy()
+    widest[:signal_bins + 1] = 0
+    tone = int(np.argmax(widest))
+    if tone + signal_bins > min(lasts):
+        raise MeasureError(f"the tone at bin {tone} lies outside the narrowest band")
+    low, high = max(tone - signal_bins, 0), tone + signal_bins + 1
+    signal = widest[low:high].sum()
+    widest[low:high] = 0
+    result = []
+    for last in lasts:
+        noise = widest[:last + 1].sum()
+        if signal <= 0 or noise <= 0:
+            raise MeasureError("no tone, or no noise, in band")
+        result.append(float(10 * np.log10(signal / noise)))
+    return result
+
+
 def fit_tone(times, samples, frequency):
     """Offset, sine and cosine amplitudes of a tone of known frequency, by
     least squares, with the phase taken from t = 0."""

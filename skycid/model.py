@@ -2,7 +2,8 @@
 
 Every voltage is differential (v1 = o1p - o1n, v2 = o2p - o2n, vs = s1p - s1n,
 vin = vinp - vinn). C1 and Ci2 are crossed in the circuit, so both integrators
-are non-inverting in these terms, as in the prototype.
+are non-inverting in these terms, as in the prototype. Every state carries a
+seed axis, so one run simulates several seeds side by side.
 """
 
 import math
@@ -16,6 +17,11 @@ from .transform import FULL_SCALE, PERIOD, Prototype
 
 BOLTZMANN = 1.380649e-23
 BAND = 160e3
+
+# decimation ratios R, each with its band fs/(2R); the specification's is 64
+RATIOS = (32, 64, 128, 256)
+SPEC = RATIOS.index(64)
+SEEDS = tuple(range(1, 9))
 
 
 def prototype(x, coefficients=Prototype()):
@@ -72,18 +78,22 @@ class Parameters:
     jitter: float = 0.0           # rms on each pulse edge, s
     direct: float = 0.0           # direct-path feedback into v2 from y[n-1], V
 
-    noise_density: float = 0.0    # input-referred white noise, V/sqrt(Hz)
+    # input-referred noise density w^2 (1 + noise_corner / f)
+    noise_white: float = 0.0      # V/sqrt(Hz)
+    noise_corner: float = 0.0     # Hz
     temperature: float = 27.0
     period: float = PERIOD
 
 
 @dataclass
 class Run:
+    """A row for each seed, or for each amplitude and seed."""
+
     y: np.ndarray          # decisions, +-1
     v1: np.ndarray         # v1 at each stage-2 sample, V
     v2: np.ndarray         # v2 before each decision, V
-    v1_peak: float         # largest |v1| between samples too, V
-    v2_peak: float
+    v1_peak: np.ndarray    # largest |v1| between samples too, V
+    v2_peak: np.ndarray
 
 
 # Stage 1 as a linear system
@@ -119,47 +129,123 @@ def stage1_matrix(p, amplitude, frequency):
     return m
 
 
-class Propagator:
-    """exp(M t) for a nominal length t plus a small jitter.
+@dataclass(frozen=True)
+class Piece:
+    """A stretch of the period between two events, as seen from the sample."""
 
-    Nominal lengths are few and exact. The jitter is rounded to 0.1 ps
-    (0.03 ps rms against 10 ps) and taken as a Taylor series, exact to
-    double precision while |M jitter| < 0.3.
+    start: float        # nominal, s after the stage-2 sample
+    edge: str           # whose jitter moves the start: "", "start", "stop" or "spill"
+    level: str          # DAC current: "", "now" (y[n]) or "last" (y[n-1])
+
+
+def pulse_pieces(p):
+    """The period from one stage-2 sample to the next, cut at the pulse's edges."""
+    on = p.theta * p.period
+    off = (p.theta + p.width) * p.period
+    if not 0 < on < p.period or not on < off < on + p.period:
+        raise ValueError("the pulse must start within the period and last less than one")
+    if off > p.period:
+        pieces = [Piece(0.0, "", "last"), Piece(off - p.period, "spill", ""), Piece(on, "start", "now")]
+    else:
+        pieces = [Piece(0.0, "", ""), Piece(on, "start", "now"), Piece(off, "stop", "")]
+    # A piece of no length counts only while its edges carry jitter.
+    ends = [piece.start for piece in pieces[1:]] + [p.period]
+    return [piece for piece, end in zip(pieces, ends) if end > piece.start or p.jitter > 0]
+
+
+class Stage1:
+    """Stage 1 across each piece of a period, as the affine map
+
+        x <- A x + amplitude f_tone + f_held + y f_dac,   x = (v1, vs)
+
+    taken from exp(M t) of the six-state model: f_tone is what a tone of
+    unit amplitude adds, f_held what the held input adds, and f_dac what a
+    decision of +1 adds through the DAC. A jittered length t + dt is
+    exp(M t) exp(M dt), with exp(M dt) as its Taylor series, exact to double
+    precision while |M dt| < 0.3.
     """
 
-    def __init__(self, m, resolution=1e-13):
-        self.m = m
-        self.resolution = resolution
-        self.nominal = {}
-        self.jitter = {}
+    ORDER = 10
 
-    def __call__(self, length, jitter=0.0):
-        if length not in self.nominal:
-            self.nominal[length] = expm(self.m * length)
-        key = int(round(jitter / self.resolution))
-        if key == 0:
-            return self.nominal[length]
-        if key not in self.jitter:
-            term = total = np.eye(len(self.m))
-            for order in range(1, 11):
-                term = term @ self.m * (key * self.resolution / order)
-                total = total + term
-            self.jitter[key] = total
-        return self.nominal[length] @ self.jitter[key]
+    def __init__(self, p, frequency):
+        self.p = p
+        self.m = stage1_matrix(p, 1.0, frequency)
+        self.omega = 2 * math.pi * frequency
+        self.pieces = pulse_pieces(p)
+        ends = [piece.start for piece in self.pieces[1:]] + [p.period]
+        self.lengths = [end - piece.start for piece, end in zip(self.pieces, ends)]
+        # exp(M t) M^k / k!, rows v1 and vs, one row of 12 for each k
+        self.series = []
+        for length in self.lengths:
+            term = expm(self.m * length)[:2]
+            terms = [term.ravel()]
+            for order in range(1, self.ORDER + 1):
+                term = term @ self.m / order
+                terms.append(term.ravel())
+            self.series.append(np.array(terms))
+
+    def maps(self, first, count, edges, inputs, phase):
+        """A, f_tone, f_held and f_dac of one seed for clocks first ..
+        first + count - 1, as arrays (clock, piece, ...). edges holds each
+        clock's start and stop jitter, inputs the held input of each clock."""
+        clocks = np.arange(first, first + count)
+        start, stop = edges[first:first + count, 0], edges[first:first + count, 1]
+        spill = np.concatenate([edges[first - 1:first, 1] if first else [0.0],
+                                edges[first:first + count - 1, 1]])
+        jitter = {"": 0.0, "start": start, "stop": stop, "spill": spill}
+        begins = [piece.start + jitter[piece.edge] for piece in self.pieces]
+        ends = begins[1:] + [self.p.period]
+
+        shape = (count, len(self.pieces), 2)
+        a, tone, held, dac = np.empty(shape + (2,)), np.empty(shape), np.empty(shape), np.empty(shape)
+        for k, (begin, end) in enumerate(zip(begins, ends)):
+            stretch = np.broadcast_to(end - begin - self.lengths[k], (count,))
+            powers = np.vander(stretch, self.ORDER + 1, increasing=True)
+            phi = (powers @ self.series[k]).reshape(count, 2, 6)
+            angle = self.omega * (clocks * self.p.period + begin) + phase
+            a[:, k] = phi[:, :, :2]
+            tone[:, k] = phi[:, :, 2] * np.cos(angle)[:, None] + phi[:, :, 3] * np.sin(angle)[:, None]
+            held[:, k] = phi[:, :, 4] * inputs[first:first + count, None]
+            dac[:, k] = phi[:, :, 5] * self.p.idac
+        return a, tone, held, dac
 
 
-def simulate(p, length, amplitude=0.0, frequency=0.0, dc=0.0, phase=0.0,
-             seed=1):
-    """Run the modulator for `length` clocks from reset.
+# Random draws
 
-    amplitude, dc: input in volts (differential); the tone is
-    amplitude cos(2 pi frequency t + phase), with t = 0 at the first sample,
-    and dc is one value or one value a clock.
+@dataclass
+class Draws:
+    """Everything one seed draws, in the order drawn."""
+
+    phase: float
+    gain2_in: float
+    gain2_dac: float
+    edges: np.ndarray              # jitter of each pulse's start and stop, s
+    input_noise: np.ndarray        # V, held over each clock
+    comparator_noise: np.ndarray   # V, referred to v2
+    ktc: np.ndarray                # V, on v2
+
+
+def input_noise(rng, p, length):
+    """The input noise of each clock, held over the clock.
+
+    White samples of w^2 fs/2 are shaped to w^2 (1 + fc/f) on the record's
+    own frequency grid, so the flicker below its first bin is left out.
     """
+    sigma = p.noise_white * math.sqrt(0.5 / p.period)
+    if sigma <= 0:
+        return np.zeros(length)
+    samples = rng.normal(0, sigma, length)
+    if p.noise_corner <= 0:
+        return samples
+    spectrum = np.fft.rfft(samples)
+    frequency = np.fft.rfftfreq(length, p.period)
+    spectrum[1:] *= np.sqrt(1 + p.noise_corner / frequency[1:])
+    return np.fft.irfft(spectrum, length)
+
+
+def draw(seed, p, length):
     rng = np.random.default_rng(seed)
-    period = p.period
-    m = stage1_matrix(p, amplitude, frequency)
-    step = Propagator(m)
+    phase = rng.uniform(0, 2 * math.pi)
 
     # capacitor mismatch of stage 2: per side, then the mean of the sides
     gain2_in, gain2_dac = p.gain2_in, p.gain2_dac
@@ -177,76 +263,118 @@ def simulate(p, length, amplitude=0.0, frequency=0.0, dc=0.0, phase=0.0,
         kelvin = p.temperature + 273.15
         ktc_sigma = math.sqrt(4 * BOLTZMANN * kelvin * (p.cs2 + p.cd2)) / p.ci2
 
-    noise_sigma = p.noise_density * math.sqrt(0.5 / period)
-    edges = rng.normal(0, p.jitter, (length, 2)) if p.jitter > 0 else np.zeros((length, 2))
-    input_noise = rng.normal(0, noise_sigma, length) if noise_sigma > 0 else np.zeros(length)
-    comparator_noise = (rng.normal(0, p.comparator_noise, length)
-                        if p.comparator_noise > 0 else np.zeros(length))
-    ktc_noise = rng.normal(0, ktc_sigma, length) if ktc_sigma > 0 else np.zeros(length)
+    def normal(sigma, shape):
+        return rng.normal(0, sigma, shape) if sigma > 0 else np.zeros(shape)
 
+    edges = normal(p.jitter, (length, 2))
+    noise = input_noise(rng, p, length)
+    comparator = normal(p.comparator_noise, length)
+    ktc = normal(ktc_sigma, length)
+    return Draws(phase, gain2_in, gain2_dac, edges, noise, comparator, ktc)
+
+
+# The loop
+
+CHUNK = 1024
+
+
+def simulate(p, length, amplitude=0.0, frequency=0.0, dc=0.0, phase=None, seeds=(1,)):
+    """Run the modulator for `length` clocks from reset, a row for each seed.
+
+    amplitude, dc: input in volts (differential); the tone is
+    amplitude cos(2 pi frequency t + phase), with t = 0 at the first sample,
+    and dc is one value or one value a clock. Each seed has its own
+    generator, which draws the tone's phase (unless `phase` is given), the
+    capacitor errors, the jitter and the noise, so a seed's row is the same
+    whatever other seeds run beside it. With a sequence of amplitudes every
+    seed runs at each, and the rows go by amplitude, then by seed.
+    """
+    amplitudes = np.atleast_1d(np.asarray(amplitude, dtype=float))
+    draws = [draw(seed, p, length) for seed in seeds]
+    stage1 = Stage1(p, frequency)
     dc = np.broadcast_to(np.asarray(dc, dtype=float), (length,))
-    z = np.zeros(6)
-    z[2], z[3] = math.cos(phase), math.sin(phase)
-    v2 = 0.0
-    last = 0.0
-    y = np.zeros(length)
-    v1_samples = np.zeros(length)
-    v2_samples = np.zeros(length)
-    v1_peak = v2_peak = 0.0
-    on = p.theta * period
-    off = (p.theta + p.width) * period
-    if not 0 < on < period or not on < off < on + period:
-        raise ValueError("the pulse must start within the period and last less than one")
-    spill = off - period
-    spill_jitter, spill_level = 0.0, 0.0
+    inputs = [dc + seed.input_noise for seed in draws]
+    phases = [seed.phase if phase is None else phase for seed in draws]
 
-    for n in range(length):
-        # decision on v2 at the rising edge
-        v2_samples[n] = v2
-        y[n] = 1.0 if v2 + p.comparator_offset + 0.5 * p.comparator_hysteresis * last \
-            + comparator_noise[n] >= 0 else -1.0
+    # Each lane is one amplitude with one seed. The lane axis comes last,
+    # so that every clock reads contiguous rows.
+    repeat = len(amplitudes)
+    lanes = repeat * len(draws)
+    scale = np.repeat(amplitudes, len(draws))
 
-        # stage 2 samples v1 at the fall of p1e and integrates in p2
-        v1 = z[0]
-        v1_samples[n] = v1
-        v2 = (1 - p.leak2) * v2 + gain2_in * v1 - gain2_dac * y[n] - p.direct * last \
-            + ktc_noise[n]
-        v2 = min(max(v2, -p.v2_range), p.v2_range)
-        v2_peak = max(v2_peak, abs(v2))
+    def lane_array(values):
+        return np.tile(np.stack(values, axis=-1), repeat)
 
-        # stage 1 to the next sample: the end of the last pulse where it
-        # spills past this sample, then this decision's RZ pulse. Pieces are
-        # nominal lengths and their jitter.
-        start, stop = edges[n]
-        level = y[n] * p.idac
-        pieces = []
-        if spill > 0:
-            pieces.append((spill, spill_jitter, spill_level))
-            pieces.append((on - spill, start - spill_jitter, 0.0))
-        else:
-            pieces.append((on, start, 0.0))
-        if off <= period:
-            pieces += [(off - on, stop - start, level), (period - off, -stop, 0.0)]
-        else:
-            pieces.append((period - on, -start, level))
-        spill_jitter, spill_level = stop, level
-        z[4] = dc[n] + input_noise[n]
-        # A jittered edge past the sample is taken back from this period
-        # rather than carried into the next: a few ps of a 24 ns pulse.
-        for piece, jitter, current in pieces:
-            if piece <= 0 and jitter == 0:
-                continue
-            z[5] = current
-            z = step(piece, jitter) @ z
-            if abs(z[0]) > p.v1_range:
-                z[0] = math.copysign(p.v1_range, z[0])
-            v1_peak = max(v1_peak, abs(z[0]))
-        last = y[n]
+    gain2_in = lane_array([seed.gain2_in for seed in draws])
+    gain2_dac = lane_array([seed.gain2_dac for seed in draws])
+    levels = [piece.level for piece in stage1.pieces]
+    pieces = len(levels)
 
-    return Run(y=y, v1=v1_samples, v2=v2_samples, v1_peak=v1_peak, v2_peak=v2_peak)
+    y = np.zeros((length, lanes))
+    v1_samples = np.zeros((length, lanes))
+    v2_samples = np.zeros((length, lanes))
+    ends = np.zeros((CHUNK, pieces, lanes))
+    v1_peak = np.zeros(lanes)
+    x = np.zeros((2, lanes))        # v1, vs
+    v2 = np.zeros(lanes)
+    last = np.zeros(lanes)
+    keep2 = 1 - p.leak2
+    half_hysteresis = 0.5 * p.comparator_hysteresis
+    clip1, clip2 = math.isfinite(p.v1_range), math.isfinite(p.v2_range)
+
+    for first in range(0, length, CHUNK):
+        count = min(CHUNK, length - first)
+        span = slice(first, first + count)
+        maps = [stage1.maps(first, count, seed.edges, signal, start)
+                for seed, signal, start in zip(draws, inputs, phases)]
+        a, tone, held, dac = (lane_array(parts) for parts in zip(*maps))
+        a0, a1 = a[:, :, :, 0].copy(), a[:, :, :, 1].copy()
+        forced = scale * tone + held
+        threshold = lane_array([seed.comparator_noise[span] for seed in draws]) + p.comparator_offset
+        ktc = lane_array([seed.ktc[span] for seed in draws])
+
+        for k in range(count):
+            n = first + k
+
+            # decision on v2 at the rising edge
+            v2_samples[n] = v2
+            compared = v2 + threshold[k]
+            if half_hysteresis:
+                compared += half_hysteresis * last
+            now = np.where(compared >= 0, 1.0, -1.0)
+            y[n] = now
+
+            # stage 2 samples v1 at the fall of p1e and integrates in p2
+            v1_samples[n] = x[0]
+            v2 = keep2 * v2 + gain2_in * x[0] - gain2_dac * now + ktc[k]
+            if p.direct:
+                v2 -= p.direct * last
+            if clip2:
+                v2 = np.minimum(np.maximum(v2, -p.v2_range), p.v2_range)
+
+            # stage 1 to the next sample, piece by piece
+            for j, level in enumerate(levels):
+                x = a0[k, j] * x[0] + a1[k, j] * x[1] + forced[k, j]
+                if level == "now":
+                    x += now * dac[k, j]
+                elif level == "last":
+                    x += last * dac[k, j]
+                if clip1:
+                    np.minimum(np.maximum(x[0], -p.v1_range, out=x[0]), p.v1_range, out=x[0])
+                ends[k, j] = x[0]
+            last = now
+
+        v1_peak = np.maximum(v1_peak, np.abs(ends[:count]).max(axis=(0, 1)))
+    v2_peak = np.maximum(np.abs(v2_samples[1:]).max(axis=0, initial=0.0), np.abs(v2))
+
+    return Run(y=y.T, v1=v1_samples.T, v2=v2_samples.T, v1_peak=v1_peak, v2_peak=v2_peak)
 
 
 # Figures
+
+def bands(period=PERIOD):
+    return [0.5 / (ratio * period) for ratio in RATIOS]
+
 
 def coherent_frequency(target, length, period=PERIOD):
     """Nearest frequency to `target` with an odd number of cycles in the record."""
@@ -256,12 +384,33 @@ def coherent_frequency(target, length, period=PERIOD):
     return cycles / (length * period)
 
 
-def tone_sndr(p, level_db, length=2 ** 16, frequency=40e3, seed=1):
-    """SNDR in the band for a tone at `level_db` below full scale."""
-    amplitude = FULL_SCALE * 10 ** (level_db / 20)
-    tone = coherent_frequency(frequency, length, p.period)
-    run = simulate(p, length, amplitude=amplitude, frequency=tone, seed=seed)
-    return measure.sndr_db(run.y, 1 / p.period, BAND), run
+def tone_frequency(length, period=PERIOD, signal_bins=4):
+    """The highest tone with an odd number of cycles in the record whose
+    signal bins all lie in the narrowest band."""
+    last = int(min(bands(period)) * period * length)
+    cycles = last - signal_bins
+    if cycles % 2 == 0:
+        cycles -= 1
+    if cycles < signal_bins + 2:
+        raise ValueError(f"a record of {length} clocks is too short for the narrowest band")
+    return cycles / (length * period)
+
+
+def tone_run(p, level_db, length=2 ** 16, seeds=SEEDS, frequency=None):
+    """A tone at `level_db` below full scale (one level or several), by
+    default just inside the narrowest band."""
+    amplitude = FULL_SCALE * 10 ** (np.asarray(level_db, dtype=float) / 20)
+    if frequency is None:
+        frequency = tone_frequency(length, p.period)
+    return simulate(p, length, amplitude=amplitude, frequency=frequency, seeds=seeds)
+
+
+def tone_sndr(p, level_db, length=2 ** 16, seeds=SEEDS):
+    """SNDR of each record (rows, as in the run) in each band fs/(2R)
+    (columns, in the order of RATIOS), and the run."""
+    run = tone_run(p, level_db, length, seeds)
+    fs, edges = 1 / p.period, bands(p.period)
+    return np.array([measure.sndr_in_bands_db(bits, fs, edges) for bits in run.y]), run
 
 
 def tone_power(bits, frequency, period, bins=4):
@@ -274,37 +423,44 @@ def tone_power(bits, frequency, period, bins=4):
     return float(spectrum[centre - bins:centre + bins + 1].sum())
 
 
-def alias_rejection(p, level_db=-6, length=2 ** 14, offset=100e3, seed=1):
-    """Output at `offset` for a tone at fs - offset, against a tone at offset."""
+def alias_rejection(p, level_db=-6, length=2 ** 14, offset=100e3, seeds=SEEDS):
+    """Output at `offset` for a tone at fs - offset, against a tone at
+    offset, for each seed. A seed draws the same errors for both tones."""
     amplitude = FULL_SCALE * 10 ** (level_db / 20)
     near = coherent_frequency(offset, length, p.period)
     far = 1 / p.period - near
-    wanted = simulate(p, length, amplitude=amplitude, frequency=near, seed=seed)
-    alias = simulate(p, length, amplitude=amplitude, frequency=far, seed=seed)
-    return 10 * math.log10(tone_power(wanted.y, near, p.period)
-                           / tone_power(alias.y, near, p.period))
+    wanted = simulate(p, length, amplitude=amplitude, frequency=near, seeds=seeds)
+    alias = simulate(p, length, amplitude=amplitude, frequency=far, seeds=seeds)
+    return np.array([10 * math.log10(tone_power(good, near, p.period) / tone_power(bad, near, p.period))
+                     for good, bad in zip(wanted.y, alias.y)])
 
 
-def dc_mean(p, level, seed=1, settle=16, window=128):
-    """The dc bench's case: reset, then a DC input of `level` full scale."""
-    run = simulate(p, settle + window, dc=level * FULL_SCALE, seed=seed)
-    return measure.triangular_mean((run.y + 1) / 2, settle, window)
+def dc_mean(p, level, seeds=SEEDS, settle=16, window=128):
+    """The dc bench's case for each seed: reset, then a DC input of `level`
+    full scale."""
+    run = simulate(p, settle + window, dc=level * FULL_SCALE, seeds=seeds)
+    return np.array([measure.triangular_mean((bits + 1) / 2, settle, window) for bits in run.y])
 
 
-def overload_recovery(p, level=1.5, clocks=256, seed=1):
-    """Clocks after a DC overload of `level` full scale ends until v1 and v2
-    are back inside their span for a -6 dBFS tone, and stay there; None if
-    they are still outside it in the last quarter of the run."""
-    _, reference = tone_sndr(p, -6, length=2 ** 12, seed=seed)
+def overload_recovery(p, level=1.5, clocks=256, seeds=SEEDS):
+    """For each seed, the clocks after a DC overload of `level` full scale
+    ends until v1 and v2 are back inside the seed's span for a -6 dBFS tone,
+    and stay there; None where they are still outside it in the last
+    quarter of the run."""
+    reference = tone_run(p, -6, length=2 ** 12, seeds=seeds,
+                         frequency=coherent_frequency(40e3, 2 ** 12, p.period))
     dc = np.zeros(2 * clocks)
     dc[:clocks] = level * FULL_SCALE
-    run = simulate(p, 2 * clocks, dc=dc, seed=seed)
-    outside = (np.abs(run.v1[clocks:]) > reference.v1_peak) \
-        | (np.abs(run.v2[clocks:]) > reference.v2_peak)
-    if outside[-clocks // 4:].any():
-        return None
-    late = np.nonzero(outside)[0]
-    return int(late[-1] + 1) if late.size else 0
+    run = simulate(p, 2 * clocks, dc=dc, seeds=seeds)
+    result = []
+    for v1, v2, v1_span, v2_span in zip(run.v1, run.v2, reference.v1_peak, reference.v2_peak):
+        outside = (np.abs(v1[clocks:]) > v1_span) | (np.abs(v2[clocks:]) > v2_span)
+        if outside[-clocks // 4:].any():
+            result.append(None)
+            continue
+        late = np.nonzero(outside)[0]
+        result.append(int(late[-1] + 1) if late.size else 0)
+    return result
 
 
 # Parameters from the block runs
@@ -312,9 +468,10 @@ def overload_recovery(p, level=1.5, clocks=256, seed=1):
 MEASURED = ("rin", "c1", "idac", "rdac_zero", "ota1_gain", "ota1_gbw", "v1_range",
             "leak2", "gain2_in", "gain2_dac", "v2_range",
             "comparator_offset", "comparator_hysteresis",
-            "t_sample", "t_start", "t_end", "noise_density")
+            "t_sample", "t_start", "t_end", "noise_white", "noise_corner")
 POSITIVE = {"rin", "c1", "idac", "rdac_zero", "ota1_gain", "ota1_gbw", "v1_range",
-            "gain2_in", "gain2_dac", "v2_range", "t_sample", "t_start", "t_end"}
+            "gain2_in", "gain2_dac", "v2_range", "t_sample", "t_start", "t_end", "noise_white"}
+NOT_NEGATIVE = {"noise_corner"}
 
 # Assumed, not measured: ngspice's devices are silent in a transient, so the
 # comparator's noise has no run of its own. The loop shapes it like the
@@ -345,7 +502,8 @@ def read_parameters(path):
         raise measure.MeasureError(f"{path}: missing {', '.join(missing)}")
     for name in MEASURED:
         value = values[name]
-        if not math.isfinite(value) or (name in POSITIVE and value <= 0):
+        if (not math.isfinite(value) or (name in POSITIVE and value <= 0)
+                or (name in NOT_NEGATIVE and value < 0)):
             raise measure.MeasureError(f"{path}: {name} = {value} is out of range")
     return values
 
@@ -366,34 +524,67 @@ def corner_parameters(values, temperature, cap_mismatch):
 LEVELS_DB = (-40, -30, -20, -12, -9, -6, -5, -4, -3, -2, -1, 0)
 
 
-def figures(p, seed=1, length=2 ** 16):
-    """The model bench's figures at one corner."""
+def spread(values):
+    """Standard deviation over seeds."""
+    return float(np.std(values, ddof=1))
+
+
+def figures(p, seeds=SEEDS, length=2 ** 16):
+    """The model bench's figures at one corner.
+
+    SNDR figures are means over the seeds, each with its standard deviation,
+    and every case runs on the same seeds. Returns the figures and the sweep
+    over level as {level: SNDR array (seed, band)}.
+    """
+    if len(seeds) < 2:
+        raise ValueError("the figures need at least two seeds")
     result = {}
-    sndr, run = tone_sndr(p, -6, length=length, seed=seed)
-    result["sndr_db"] = sndr
-    result["v1_peak_v"] = run.v1_peak
-    result["v2_peak_v"] = run.v2_peak
 
-    nominal = tone_sndr(replace(p, theta=0.5), -6, length=length, seed=seed)[0]
-    moved = [tone_sndr(replace(p, theta=theta), -6, length=length, seed=seed)[0]
+    # every level with every seed, in one run
+    sndr, run = tone_sndr(p, LEVELS_DB, length=length, seeds=seeds)
+    shape = (len(LEVELS_DB), len(seeds))
+    sndr = sndr.reshape(shape + (len(RATIOS),))
+    v1_peak, v2_peak = run.v1_peak.reshape(shape), run.v2_peak.reshape(shape)
+    del run
+    sweep = dict(zip(LEVELS_DB, sndr))
+    stable = {level: bool(np.all(v1_peak[k] < p.v1_range) and np.all(v2_peak[k] < p.v2_range))
+              for k, level in enumerate(LEVELS_DB)}
+    loud = LEVELS_DB.index(-6)
+    result["sndr_db"] = float(sweep[-6][:, SPEC].mean())
+    result["sndr_std_db"] = spread(sweep[-6][:, SPEC])
+    result["v1_peak_v"] = float(v1_peak[loud].max())
+    result["v2_peak_v"] = float(v2_peak[loud].max())
+
+    curve = {level: values.mean(axis=0) for level, values in sweep.items()}
+    for column, ratio in enumerate(RATIOS):
+        result[f"sndr_osr{ratio}_db"] = float(curve[-6][column])
+        result[f"sndr_osr{ratio}_std_db"] = spread(sweep[-6][:, column])
+        result[f"peak_sndr_osr{ratio}_db"] = float(max(mean[column] for mean in curve.values()))
+    result["peak_sndr_db"] = result[f"peak_sndr_osr{RATIOS[SPEC]}_db"]
+
+    nominal = tone_sndr(replace(p, theta=0.5), -6, length=length, seeds=seeds)[0][:, SPEC]
+    moved = [tone_sndr(replace(p, theta=theta), -6, length=length, seeds=seeds)[0][:, SPEC]
              for theta in (0.45, 0.55)]
-    result["theta_drop_db"] = nominal - min(moved)
+    worse = min(moved, key=np.mean)
+    result["theta_drop_db"] = float(nominal.mean() - worse.mean())
+    result["theta_drop_std_db"] = spread(nominal - worse)
 
-    result["alias_rejection_db"] = alias_rejection(p, seed=seed)
+    rejection = alias_rejection(p, seeds=seeds)
+    result["alias_rejection_db"] = float(rejection.mean())
+    result["alias_rejection_std_db"] = spread(rejection)
 
-    sweep = [(level, tone_sndr(p, level, length=length, seed=seed)) for level in LEVELS_DB]
-    result["peak_sndr_db"] = max(sndr for _, (sndr, _) in sweep)
-    stable = [level for level, (sndr, run) in sweep
-              if sndr > result["peak_sndr_db"] - 10
-              and run.v1_peak < p.v1_range and run.v2_peak < p.v2_range]
     # A loop that is unstable at every level, or never recovers, gets no
     # figure for it; no row judges either.
-    if stable:
-        result["largest_stable_dbfs"] = max(stable)
-    recovery = overload_recovery(p, seed=seed)
-    if recovery is not None:
-        result["recovery_clocks"] = recovery
+    usable = [level for level in LEVELS_DB
+              if curve[level][SPEC] > result["peak_sndr_db"] - 10 and stable[level]]
+    if usable:
+        result["largest_stable_dbfs"] = max(usable)
+    recovery = overload_recovery(p, seeds=seeds)
+    if None not in recovery:
+        result["recovery_clocks"] = max(recovery)
 
-    result["dc_mean_pos"] = dc_mean(p, 0.4, seed=seed)
-    result["dc_mean_neg"] = dc_mean(p, -0.4, seed=seed)
+    for name, level in (("dc_mean_pos", 0.4), ("dc_mean_neg", -0.4)):
+        means = dc_mean(p, level, seeds=seeds)
+        result[name] = float(means.mean())
+        result[f"{name}_std"] = spread(means)
     return result, sweep

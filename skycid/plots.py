@@ -25,55 +25,70 @@ def save(figure, path, source):
 
 
 def spectrum(p, path, source, length=2 ** 16):
-    _, run = model.tone_sndr(p, -6, length=length)
+    sndr, run = model.tone_sndr(p, -6, length=length)
     window = measure.blackmanharris(length, sym=False)
-    power = np.abs(np.fft.rfft(run.y * window)) ** 2
+    power = np.mean(np.abs(np.fft.rfft(run.y * window, axis=1)) ** 2, axis=0)
     power /= (np.sum(window) ** 2) / 4  # a full-scale sine reads 0 dB
     frequency = np.arange(power.size) / (length * PERIOD)
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     axes.semilogx(frequency[1:], 10 * np.log10(power[1:] + 1e-30), linewidth=0.6)
-    axes.axvline(model.BAND, color="gray", linestyle="--", linewidth=0.8)
+    for band in model.bands(PERIOD):
+        axes.axvline(band, color="gray", linestyle="--" if band == model.BAND else ":", linewidth=0.8)
     axes.set_xlim(1e3, 0.5 / PERIOD)
     axes.set_ylim(-160, 5)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Power (dBFS)")
-    axes.set_title("Bitstream spectrum, -6 dBFS tone, 2^16 points, tt")
+    column = sndr[:, model.SPEC]
+    axes.set_title(f"Bitstream spectrum, -6 dBFS tone, 2^16 points, tt, mean of {len(column)} seeds\n"
+                   f"SNDR in 160 kHz {column.mean():.1f} dB (std {np.std(column, ddof=1):.2f} dB)",
+                   fontsize=9)
     save(figure, path, source)
 
 
 def sndr_against_level(p, corners, path, source, length=2 ** 15):
     levels = np.arange(-60, 1, 3)
-    sndr = [model.tone_sndr(p, level, length=length)[0] for level in levels]
+    seeds = len(model.SEEDS)
+    sndr, _ = model.tone_sndr(p, levels, length=length)
+    sndr = sndr.reshape(len(levels), seeds, len(model.RATIOS))
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
-    axes.plot(levels, sndr, marker="o", markersize=3, label="model, tt")
+    for column, ratio in enumerate(model.RATIOS):
+        values = sndr[:, :, column]
+        axes.errorbar(levels, values.mean(axis=1), yerr=np.std(values, axis=1, ddof=1),
+                      marker="o", markersize=3, capsize=2, linewidth=1,
+                      label=f"model, tt, R = {ratio} ({0.5e-3 / (ratio * PERIOD):.0f} kHz)")
     for corner, value in corners.items():
         axes.plot([-6], [value], marker="s", linestyle="none", label=f"sndr row, {corner}")
     axes.axhline(62, color="gray", linestyle="--", linewidth=0.8)
+    axes.set_title(f"Mean of {seeds} seeds, bars one seed's standard deviation", fontsize=9)
     axes.set_xlabel("Input level (dBFS)")
-    axes.set_ylabel("SNDR in 160 kHz (dB)")
-    axes.legend(fontsize=8)
+    axes.set_ylabel("SNDR (dB)")
+    axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     save(figure, path, source)
 
 
 def sndr_against_theta(p, path, source, length=2 ** 15):
     thetas = np.linspace(0.40, 0.60, 11)
-    sndr = [model.tone_sndr(replace(p, theta=theta), -6, length=length)[0] for theta in thetas]
+    sndr = np.array([model.tone_sndr(replace(p, theta=theta), -6, length=length)[0][:, model.SPEC]
+                     for theta in thetas])
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
-    axes.plot(thetas, sndr, marker="o", markersize=3)
+    axes.errorbar(thetas, sndr.mean(axis=1), yerr=np.std(sndr, axis=1, ddof=1),
+                  marker="o", markersize=3, capsize=2)
     axes.axvspan(0.45, 0.55, color="gray", alpha=0.15)
+    axes.set_title(f"Mean of {sndr.shape[1]} seeds, bars one seed's standard deviation", fontsize=9)
     axes.set_xlabel("DAC pulse start theta (clock periods after the sample)")
-    axes.set_ylabel("SNDR at -6 dBFS (dB)")
+    axes.set_ylabel("SNDR in 160 kHz at -6 dBFS (dB)")
     axes.grid(alpha=0.3)
     save(figure, path, source)
 
 
 def alias_rejection(p, path, source, length=2 ** 14):
     offsets = np.array([20e3, 40e3, 60e3, 80e3, 100e3, 130e3, 160e3])
-    rejection = [model.alias_rejection(p, length=length, offset=offset) for offset in offsets]
+    rejection = [model.alias_rejection(p, length=length, offset=offset).mean() for offset in offsets]
     ideal = 20 * np.log10((1 / PERIOD - offsets) / offsets)
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
-    axes.plot(offsets / 1e3, rejection, marker="o", markersize=3, label="model, tt")
+    axes.plot(offsets / 1e3, rejection, marker="o", markersize=3,
+              label=f"model, tt, mean of {len(model.SEEDS)} seeds")
     axes.plot(offsets / 1e3, ideal, linestyle="--", label="ideal integrator, (fs - f)/f")
     axes.axhline(40, color="gray", linestyle=":", linewidth=0.8)
     axes.set_xlabel("Offset f of the tone below fs (kHz)")

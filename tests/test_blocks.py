@@ -319,8 +319,39 @@ def test_timing_refuses_a_failed_measure():
 
 # Noise
 
-def test_noise_density_over_the_band():
-    result = blocks.noise({"noise_rms": 30e-6})
-    assert result["noise_density"] == pytest.approx(30e-6 / math.sqrt(160e3 - 10), rel=1e-12)
+def band_integrals(white, corner):
+    """rms noise from 10 Hz to each band edge for a density white^2 (1 + corner/f)."""
+    return {name: white * math.sqrt(edge - 10 + corner * math.log(edge / 10))
+            for name, edge in blocks.NOISE_BANDS.items()}
+
+
+@pytest.mark.parametrize("white, corner", [(69e-9, 1800.0), (30e-9, 25e3), (50e-9, 0.0)])
+def test_noise_fit_recovers_white_and_flicker(white, corner):
+    result = blocks.noise(band_integrals(white, corner))
+    assert result["noise_white"] == pytest.approx(white, rel=1e-9)
+    assert result["noise_corner"] == pytest.approx(corner, abs=1e-6 * (1 + corner))
+    assert result["noise_fit_error"] < 1e-9
+
+
+def test_noise_fit_reads_each_band_by_its_name():
+    # 80 and 40 kHz swapped would give a flicker corner of the wrong size
+    values = band_integrals(69e-9, 1800.0)
+    values["noise_rms_80k"], values["noise_rms_40k"] = values["noise_rms_40k"], values["noise_rms_80k"]
+    with pytest.raises(MeasureError, match="grow"):
+        blocks.noise(values)
+
+
+def test_noise_fit_refuses_a_shape_it_cannot_follow():
+    # a bump between 40 and 80 kHz
+    values = {"noise_rms_40k": 12e-6, "noise_rms_80k": 30e-6, "noise_rms_160k": 31e-6}
+    with pytest.raises(MeasureError, match="miss"):
+        blocks.noise(values)
+
+
+@pytest.mark.parametrize("name, value", [("noise_rms_160k", 0.0), ("noise_rms_40k", -1e-6),
+                                         ("noise_rms_80k", float("nan"))])
+def test_noise_fit_refuses_a_missing_figure(name, value):
+    values = band_integrals(69e-9, 1800.0)
+    values[name] = value
     with pytest.raises(MeasureError):
-        blocks.noise({"noise_rms": 0.0})
+        blocks.noise(values)

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from skycid.measure import (MeasureError, band_power, fit_tone, phase_margin, read_figures,
-                            read_wrdata, sample_bits, sndr_db, tian_loop_gain, triangle_weights,
-                            triangular_mean, unity_gain_frequency, worst)
+                            read_wrdata, sample_bits, sndr_db, sndr_in_bands_db, tian_loop_gain,
+                            triangle_weights, triangular_mean, unity_gain_frequency, worst)
 
 FS = 20.48e6
 BAND = 160e3
@@ -95,6 +95,49 @@ def test_sndr_falls_6_db_for_half_the_tone():
 def test_sndr_rejects_short_garbled_or_silent_records(record):
     with pytest.raises(MeasureError):
         sndr_db(record, FS, BAND)
+
+
+# Bands of 40, 80, 160 and 320 kHz with 2^14 points are 32, 64, 128 and 256
+# bins wide. Coherent spurs in each band stand in for the noise, so every
+# SNDR is known exactly: the window spreads each over the same few bins.
+BANDS = [40e3, 80e3, 160e3, 320e3]
+
+
+def tones(parts, length=2 ** 14):
+    n = np.arange(length)
+    return sum(amplitude * np.sin(2 * np.pi * bins * n / length + 0.3 * bins)
+               for bins, amplitude in parts)
+
+
+def test_sndr_in_bands_of_known_spurs():
+    record = tones([(21, 1.0), (12, 1e-3), (50, 2e-3), (100, 3e-3), (200, 4e-3), (400, 0.5)])
+    expected = [10 * np.log10(1 / total) for total in (1e-6, 5e-6, 14e-6, 30e-6)]
+    assert sndr_in_bands_db(record, FS, BANDS) == pytest.approx(expected, abs=1e-6)
+    # the order of the bands is kept
+    backwards = sndr_in_bands_db(record, FS, BANDS[::-1])
+    assert backwards == pytest.approx(expected[::-1], abs=1e-6)
+
+
+def test_sndr_in_bands_is_sndr_db_in_each_band():
+    rng = np.random.default_rng(5)
+    record = tones([(27, 0.5)]) + 1e-3 * rng.standard_normal(2 ** 14)
+    for band, value in zip(BANDS, sndr_in_bands_db(record, FS, BANDS)):
+        assert value == sndr_db(record, FS, band)
+
+
+@pytest.mark.parametrize("bins", [29, 40])
+def test_sndr_in_bands_refuses_a_tone_outside_the_narrowest_band(bins):
+    # the tone's signal bins reach bin 33, or the tone sits in the 80 kHz band
+    with pytest.raises(MeasureError):
+        sndr_in_bands_db(tones([(bins, 1.0), (12, 1e-3)]), FS, BANDS)
+
+
+@pytest.mark.parametrize("record, bands", [
+    (np.full(2 ** 14, np.nan), BANDS), (np.zeros(100), BANDS),
+    (tones([(21, 1.0)]), []), (tones([(21, 1.0)]), [40e3, FS])])
+def test_sndr_in_bands_refuses_garbled_input(record, bands):
+    with pytest.raises(MeasureError):
+        sndr_in_bands_db(record, FS, bands)
 
 
 def test_fit_tone_finds_offset_and_phase():
