@@ -617,3 +617,392 @@ CPU time of the dc bench
    ``make check`` 2894 s and the whole run 48 minutes, against 57 before.
    Still over the 30-minute aim; what is left is an extracted int1 with
    merged fingers, which Magic's LVS extraction does not give here.
+
+Oversampling ratios of the decimator
+------------------------------------
+
+``rtl/sinc3.sv`` reads ``osr[1:0]`` while ``rst_n`` is low and decimates by
+R = 32, 64, 128 or 256 (codes 0 to 3). The registers are 26 bits, which is
+3 log2 R + 2 at R = 256, so a constant bs = 1 reaches +R^3 without
+wrapping. The CIC word is shifted left by 7, 4 or 1 bits, or right by 2 at
+R = 256, so ``data[23:0]`` has a full scale of +-2^22 in every mode. The
+window of the first three words after reset reaches back past the reset,
+so ``valid`` skips them and the first word comes 4R clocks after reset.
+The bench runs its ten streams in each mode, in the order R = 64, 32, 256
+and 128 so that the ratio falls and rises across a reset, and compares
+every word with the FIR of that R (up to 766 taps). The last stream of
+each mode (``osr_held``) drives osr to the other three codes and to X,
+one word each, without a reset, and ends in mid-word, where the next
+mode's reset cuts in. osr is also X on every reset cycle but the last.
+
+Icarus refuses part-selects in ``always_comb``
+   The first cut chose the word end and the shift in an ``always_comb``
+   case statement. ``iverilog -Wall`` answered with "sorry: constant
+   selects in always_* processes are not fully supported", and the bench
+   script fails on any compiler message. Both selects are continuous
+   assignments now.
+
+The flow's metrics hold the area twice
+   ``6_report.json`` lists ``finish__design__instance__area`` twice, first
+   31799.2 um2 (fill included) and then 14350 um2, so a JSON reader keeps
+   whichever comes last. ``flow/run.py`` takes the "Design area" line of
+   ``6_report.log`` instead and checks it against the cell type table of
+   the same log, total less fill, within 1 um2.
+
+Two flow runs could wipe each other
+   ``flow/run.py`` cleared and reused ``build/flow`` however it was
+   started, so a sign-off run and ``make flow`` at the same time would
+   share one folder. Under signoff it now works in ``$SIGNOFF_DIR/flow``,
+   and ``make flow`` keeps ``build/flow``.
+
+Breakages the bench was run against
+   Each was made on a scratch copy and run through
+   ``benches/decimator_tb.py`` (Icarus 13). Every one was caught:
+
+   ============================================  ========  =======
+   Breakage                                      Failures  Unknown
+   ============================================  ========  =======
+   25-bit registers (the word sign-extended)     29        0
+   R = 256 word shifted right by 1               476       0
+   R = 32 word shifted left by 6                 1148      0
+   osr also read outside reset                   84        626
+   osr read on the first reset cycle only        1563      167830
+   osr codes 0 and 1 swapped                     4192      0
+   R = 128 word end on phase[5:0]                1207      0
+   two words withheld                            40        0
+   no word withheld                              120       0
+   withheld count left out of reset              3080      0
+   valid left out of reset                       55        3
+   sign of bs swapped                            2961      0
+   bench lag 4                                   2632      0
+   delay3 loaded from comb1 (the planted fault)  3080      0
+   ============================================  ========  =======
+
+   With 25-bit registers only constant_one at osr 3 fails, reading
+   -2^22 in every word, which is the case that sets the register width.
+   A bench lag of 2 also moves the first full word, so the script
+   rejects the log (2542 failures) before it prints a figure.
+
+Runs of the decimator outside CI
+   ``signoff sim signoff/skycid.toml decimator_tb --corner tt
+   --schematic -j 2`` (an ``--out`` folder of its own) gave failures 0 and
+   unknown_outputs 0 over the 40 streams, in 13 s of CPU. The planted
+   fault, applied with ``patch -p1`` to a scratch copy of the tree and run
+   the same way, gave 3080 failures (every full word), so
+   decimator_bench was missed and decimator_reset met.
+
+   ``signoff sim signoff/skycid.toml decimator_flow --corner tt
+   --schematic -j 2`` ran the stock flow and the script's own timing of
+   the routed design with OpenRCX parasitics, on two cores:
+
+   ==========================  =========================================
+   Figure                      Value
+   ==========================  =========================================
+   slack_slow_ns               0.8125 (hold, phase[0] to itself)
+   slack_fast_ns               0.2592 (hold, phase[0] to itself)
+   worst setup slack, slow     9.733 ns (bs to integ1[25], half period)
+   worst setup slack, fast     18.385 ns
+   route_violations            0
+   area_um2                    14350 (standard cells, fill excluded)
+   ==========================  =========================================
+
+   That is 193 flip-flops and 45 % utilisation in a die of 33244 um2,
+   against 147 flip-flops and 9263 um2 for the decimator by 64 alone.
+   Two runs gave the same figures, in 4.7 and 5.8 minutes of wall time
+   and 7.4 and 8.9 minutes of CPU beside other work.
+   ``make flow`` (``build/flow``) was not run, nor a whole ``signoff
+   run``.
+
+Model figures over seeds and bands
+----------------------------------
+
+A single 2^16-point record is one draw of a chaotic loop: the last bit
+of a block parameter gives a new bitstream, and at -6 dBFS one record
+scatters by 0.3 to 0.6 dB over seeds. Every SNDR figure of the model
+bench is therefore the mean over 8 seeds (1 to 8), printed beside its
+standard deviation over the seeds (``sndr_db`` and ``sndr_std_db``).
+Each seed has its own generator, which draws the tone's phase, the
+capacitor errors, the edge jitter and the noise, in that order.
+
+``skycid.model.simulate`` runs the seeds as one simulation. Every state
+(v1, vs, v2, the last decision) is a row of lanes, one lane for each
+seed, and for a sweep over level one lane for each level and seed, so
+the 12 levels of the sweep run together. The loop itself reads as
+before: a decision, the stage-2 update, then stage 1 piece by piece.
+What each piece adds is worked out ahead of the loop, a chunk of 1024
+clocks at a time and separately for each seed, as the map
+x <- A x + amplitude f_tone + f_held + y f_dac on x = (v1, vs), from
+exp(M t) of the six-state model and a Taylor series in each edge's
+jitter. Across lanes the loop uses only additions, products, comparisons
+and clipping, so a lane gives the same bits whatever runs beside it,
+and a test holds a batched run to separate single-seed runs bit for
+bit (both pulse timings, v1 clipped in some lanes).
+
+The figures treat the seeds as follows.
+
+====================  =====================================================
+Figure                Over the 8 seeds
+====================  =====================================================
+sndr_db               mean at -6 dBFS in 160 kHz, with sndr_std_db
+sndr_osrR_db          mean in fs/(2R) from the same records, R = 32 to 256
+peak_sndr_db          peak over level of the mean curve (and for each R)
+theta_drop_db         mean at theta 0.5 less the lower mean of 0.45 and
+                      0.55, same seeds; theta_drop_std_db is the spread of
+                      the seeds' own differences
+alias_rejection_db    mean of the seeds' rejections, each seed drawing the
+                      same errors for both tones
+dc_mean_pos, _neg     mean of the seeds' triangular means, with the spread
+v1_peak_v, v2_peak_v  largest over the seeds at -6 dBFS
+largest_stable_dbfs   mean SNDR within 10 dB of the peak and every seed
+                      inside both clip levels
+recovery_clocks       the slowest seed, left out if any seed never recovers
+====================  =====================================================
+
+Every band fs/(2R) is measured on the same spectrum by
+``measure.sndr_in_bands_db``, which finds the tone in the widest band
+and refuses it unless it and its signal bins lie inside the narrowest.
+The -6 dBFS tone therefore moved from 40.31 kHz (129 cycles in 2^16) to
+38.44 kHz (123 cycles), the highest odd count whose bins end inside
+40 kHz. In 160 kHz the measure gives exactly what ``measure.sndr_db``
+gives.
+
+Input noise as white plus 1/f
+   Flicker falls slowly with the band, so one white density understates
+   the noise of the narrow bands. The model's noise run now integrates
+   the input-referred noise from 10 Hz to 40, 80 and 160 kHz (three
+   ``noise`` analyses, without KLU), and ``blocks.noise`` fits
+   w^2 (1 + fc/f) to the three integrals by non-negative least squares.
+   The fit must meet every integral within 3 %. The model draws white
+   samples and shapes them to that density on the record's own
+   frequency grid. At tt (27 C, schematic) the integrals were 16.29,
+   21.52 and 29.23 uV, which gave w = 69.3 nV/sqrt(Hz) and fc = 1834 Hz,
+   with every integral met within 0.05 %. parameters.txt now carries
+   ``noise_white`` and ``noise_corner`` in place of ``noise_density``.
+   int1_noise prints ``noise_80k_uv`` and ``noise_40k_uv`` beside
+   ``noise_uv``, and at tt (85 C, schematic) read 18.03, 23.89 and
+   32.51 uV.
+
+   The spectrum of a 2^16-point record cannot see the flicker below its
+   first bins: the SNDR measure leaves out DC and 4 bins, which is
+   everything below 1.56 kHz. That is 6.7 uV of the 16.3 uV in 40 kHz,
+   or about 0.2 dB of the SNDR at R = 256 and -6 dBFS.
+
+Model bench at tt
+   ``signoff sim signoff/skycid.toml model --corner tt --schematic -j 1``
+   on the schematic int1 gave, from the model:
+
+   ======  =========  =============  ===========  ===============
+   R       Band       SNDR, -6 dBFS  Spread (dB)  Peak over level
+   ======  =========  =============  ===========  ===============
+   32      320 kHz    54.85          0.35         57.01
+   64      160 kHz    68.34          0.37         68.87
+   128     80 kHz     75.64          0.44         79.91
+   256     40 kHz     79.27          0.66         84.04
+   ======  =========  =============  ===========  ===============
+
+   theta_drop_db was 0.005 (the seeds' own differences spread by 0.70 dB),
+   alias_rejection_db 46.26, dc_mean_pos and dc_mean_neg 0.40168 and
+   -0.40162 (spread 0.00026), v1 and v2 peaks 0.498 and 0.326 V, the
+   largest stable level -1 dBFS and the recovery 17 clocks. At R = 128
+   the model reads 0.6 dB above the 74 to 75 dB expected from 34.5 uV of
+   noise, since the schematic at 27 C has 29.2 uV in 160 kHz and 21.5 uV
+   in 80 kHz.
+
+CPU time of the 8-seed model
+   The run above took 219 s of CPU in its block runs and 44 s in the
+   model. The single-seed model of the previous commit, run the same way
+   on an archive of that commit and beside the same load (about 17 jobs
+   on 8 cores), took 226 s and 47 s. By parts, on that load: one
+   single-seed record of 2^16 points 3.5 s in the previous model, and in
+   this one 6.4 to 9.4 s for 8 seeds, 11.9 s for the 12 levels of the
+   sweep with 8 seeds each, and 3.2 s for the alias pair. The first
+   vectorised version took 8.4 s a record, a fifth of it in the jitter's Taylor
+   series evaluated clock by clock (Horner's rule); a product with the
+   powers of each clock's jitter is six times faster and agrees to
+   4e-16.
+
+Sensitivity to the printed digits
+   ``make model-sensitivity MODEL_PARAMETERS=...`` (``extra/model_sensitivity.py``)
+   moves each block parameter of a parameters.txt up by one unit in its
+   last printed digit and prints how far the 8-seed means at -6 dBFS
+   move, then every figure with all of them moved at once. Run on the
+   parameters of the tt run above (3.3 minutes of CPU):
+
+   ====================  =======  =======  =======  =======
+   Change (dB)           R = 32   R = 64   R = 128  R = 256
+   ====================  =======  =======  =======  =======
+   rms over parameters   0.18     0.22     0.16     0.22
+   largest               0.46     0.44     0.40     0.50
+   ====================  =======  =======  =======  =======
+
+   A parameter that leaves the bitstream as it was (v1_range and
+   v2_range at -6 dBFS, an offset of 3e-19 V) moves nothing, and any
+   other one gives a new draw. The rms matches two independent 8-seed
+   means (0.37 dB per seed, so 0.19 dB for their difference), against
+   about 0.5 dB for two single records. With every parameter moved at
+   once, sndr_db moved by -0.21 dB, peak_sndr_db by +0.56 dB,
+   theta_drop_db by -0.11 dB, alias_rejection_db by -0.02 dB and the dc
+   means by at most 0.00012. The largest stable level went from -1 to
+   -2 dBFS and the recovery from 17 to 21 clocks, since both sit at the
+   loop's overload edge, where a seed that overloads drags the mean.
+   The comparator's hysteresis, printed as 0, was not moved.
+
+Cd2 fault with the 8-seed model
+   The planted fault ``tests/faults/cd2_half_size.patch``, applied with
+   ``patch -p1`` to a scratch copy of the tree and run as above, gave
+   gain2_dac 0.0997 and sndr_db 48.22 (spread 0.46) at tt, so the sndr
+   row misses by 14 dB; theta_sensitivity (4.39 dB) and peak_sndr
+   (48.72 dB) miss too.
+
+Failures on the way
+   The overload recovery takes the v1 and v2 span of a 2^12-point
+   -6 dBFS run, and a record that short has too few bins for a tone
+   inside 40 kHz, so the first version stopped. The reference run keeps
+   its tone near 40 kHz (45 kHz, 9 cycles).
+
+   With the tone's phase drawn by each seed, the unstable-loop test
+   (b2 at half) found one seed whose -6 dBFS span already fills both clip
+   levels, so the overload looked recovered after one clock. The figure
+   is left out unless every seed recovers, and the test now asks for
+   that.
+
+   The first test of the flicker shaping compared 2 to 10 kHz (25 bins a
+   seed, 8 seeds) with 100 to 500 kHz and read 12 % low by chance. It now
+   compares 1 to 40 kHz, where a factor of 2 in fc moves the ratio by
+   50 %.
+
+Not run
+   The model bench on the extracted int1, at the other CI corners and at
+   the crossings (``make model-crossings``) was not run with the 8-seed
+   model, nor ``make plots`` into ``doc``; the plot script was run once
+   into a scratch folder with the tt run above. The datasheet still
+   shows the single-seed figures.
+
+Power-down
+----------
+
+``pd`` (active high, asynchronous) turns the modulator off for the
+microcontroller's sleep. In the bias block XMDP takes vbp to vdd and XMDN
+vbn to vss, and XMS1's gate moves from vss to pd, so the start-up leg is
+cut while XMDS holds st low. Each OTA's gate rails go to their off rails
+through minimum regular-Vt switches (in OTA2 ib and vbpc to vdd, vbcm and
+vbnc to vss). OTA2's CMFB node needs no switch of its own, because the
+reset joins cm2o to vbcm. In the comparator pd sets both synchroniser
+stages asynchronously, so rsti rises whatever rst does, and NOR gates in
+place of Xcs0 and Xck1 stop the clock at the block's edge. The clock
+generator's first gate (Xb1) is now a NAND with pdb, which freezes the
+phases in phase 1, where the cap DAC holds vcm. With rsti high the RZ DAC
+sits at vcm and both integrators are in reset, so no reference current
+flows.
+
+On release the start-up leg restarts the bias in about 0.1 us. cm1,
+which XMDCM holds at vdd in power-down, is the last node to settle.
+
+The two benches run on the schematic of every block (``signoff sim
+signoff/skycid.toml BENCH --corner C --schematic``). pd_current takes its
+operating point with pd high, so the 100 nF reference decoupling starts
+charged and the sources see the settled current at once. It then averages
+each source over eight clock periods and fails the run if a fallback
+operating point left the references part-charged. A negative current is
+one that the source sinks.
+
+=========  ======  ========  ========  ========  ========  =========
+Corner     Temp.   vdd       vrefp     vrefn     vcm       Figure
+=========  ======  ========  ========  ========  ========  =========
+tt         27 C    32.8 nA   -2.0 pA   2.0 pA    -6.8 nA   0.0328 uA
+slow_cold  -40 C   1.46 nA   -1.3 pA   2.0 pA    16 pA     0.0015 uA
+fast_hot   85 C    9.43 uA   -6.1 pA   19.7 pA   -2.27 uA  9.43 uA
+=========  ======  ========  ========  ========  ========  =========
+
+wake lets pd fall with rst high and the clock stopped. The figure is the
+time until ib1 and ib2 stay within 2 % and cm1 and cm2 within 10 mV of
+their final values, which are the means of the last microsecond of a
+10 us run. ``benches/wake_post.py`` fails the run if any of them moved
+by more than a fifth of its band in the last 3 us.
+
+=========  ========  ========  ==============
+Corner     -40 C     85 C      Slowest node
+=========  ========  ========  ==============
+tt         0.506 us  0.438 us  cm1
+slow_cold  0.670 us  0.567 us  cm1
+fast_hot   0.385 us  0.332 us  cm1
+=========  ========  ========  ==============
+
+Each pd_current run took about 14 s of CPU and each wake run about 14 s
+(two temperatures in 25 to 31 s), with every block a schematic. Neither
+bench was run on the extracted int1.
+
+No OTA2 switch left a current path
+   A planted fault in OTA2 was tried first. Left out one at a time on
+   scratch copies, the four switches moved pd_current at tt
+   from 33.0 nA to at most 33.6 nA (the vbcm switch). OTA2 draws all its
+   current through ib2, and the bias block already starves that line, so
+   each switch only fixes a node's level. The planted fault
+   (``tests/faults/flipflop_clock_gate_missing.patch``) instead puts back
+   the plain inverter at the comparator's flip-flop clock input, where an
+   omission does leave a current path. That gives 4.88 uA at tt against
+   the 1 uA of pd_current_typical. On the same kind of scratch copies,
+   Xcs0 ungated alone gave 0.45 uA, both comparator inputs ungated 5.34 uA
+   and the clock generator's Xb1 ungated 30.0 uA.
+
+Start-up leg in power-down
+   XMS1 is always on in operation (0.3 to 0.96 uA). Holding st low alone
+   would have left it at full current, and leaving st free lets XMS3 pull
+   vbp against XMDP. Its gate now sits on pd. The context lines of
+   ``tests/faults/startup_gate_on_vss.patch`` were brought up to date, and
+   that fault still takes bias_startup to 0.0003, 0.00001 and 0.044 uA at
+   tt, slow_cold and fast_hot.
+
+pd_current close to its bound at fast_hot
+   At fast_hot, 85 C, pd_current reads 9.43 uA against 10 uA. From an
+   operating point of the same deck, XM5P and XM5N leak 1.12 uA each into
+   the outputs, which the reset switches hold at vcm, so the vcm source
+   takes 2.27 uA. The rzdac's vcm-switch driver Xgd leaks 1.0 uA and the
+   rest is the logic of the comparator and the clock generator, about
+   0.4 uA for each of the clock generator's large drivers. The logic stays
+   powered in pd, so only a power switch in its supply would cut this.
+   At tt the whole figure is 33 nA.
+
+Ringing in the wake bench's ammeters
+   With trapezoidal integration the bias line currents alternated between
+   9.0 and 10.9 uA at every 20 ns step, about a steady 9.98 uA. The wake
+   deck uses Gear integration, and the currents read 9.977 uA flat.
+
+Loop timing with the gated clock inputs
+   With Xck1 and Xb1 as two-input gates, loop_delay at fast_hot moved by
+   under 10 ps, rzw_after_db went from 60.3 to 54.7 ps at 85 C (63.5 ps
+   at -40 C either way) and sample_margin from 0.615 to 0.608 ns.
+
+Runs of the power-down work outside CI
+   XRS moved from w = 2 um, a width Magic does not extract, to 2.85 um at
+   l = 57.5 um. By hand at tt, 58 mV across each resistor gave 6.694 and
+   6.693 kohm, and the bias block delivered 9.976 and 9.978 uA.
+
+   Every existing short bench was run once at tt with ``--schematic``
+   before and after the change, both in scratch folders. dc ran after the
+   change only, since before it the top level did not match int1's ports.
+
+   ============  ===========================  ==================  ==================
+   Bench         Figure                       Before              After
+   ============  ===========================  ==================  ==================
+   loop_delay    delay_ns                     25.179 to 25.218    25.180 to 25.220
+   loop_delay    sample_margin_ns (least)     0.861               0.851
+   int1_loop     ugbw_mhz                     93.37 to 103.55     93.36 to 103.60
+   int1_loop     pm_deg, cm_pm_deg (least)    79.69, 70.32        79.69, 70.32
+   int1_noise    noise_uv                     32.51               32.51
+   int2_loop     pm_deg, cm_pm_deg (least)    77.52, 77.69        77.53, 77.70
+   bias_startup  iref_ua (least)              8.816               8.820
+   dc            error_fs (worst), power_mw                       0.0005, 1.798
+   model         sndr_db, theta_drop_db                           68.34, 0.005
+   ============  ===========================  ==================  ==================
+
+   In the dc run the means were 0.40000 and -0.40048. bias_startup read
+   6.790 and 11.544 uA before and 6.781 and 11.569 uA after at slow_cold
+   and fast_hot. ``benches/sine.sp`` was run for its first microsecond
+   only, which showed the bitstream running after reset.
+
+   A copy of the sine deck cut to 1.4 us, with pd high from 0.6 to 1.0 us
+   while rst stayed low, checked pd in mid-conversion at tt. From 1 ns
+   after pd rose, rzw stayed below 0.3 mV, rsti above 1.79 V and bs at 0.
+   After pd fell, rsti fell at 1.075 us, two falling clock edges later,
+   and the bitstream ran again.

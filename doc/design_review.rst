@@ -5,9 +5,11 @@ The plan was read by reviewers who had no part in it, each working concrete
 cases through it (headroom, range, stability and start-up at the worst
 corner, the logic's sequences, CPU time). A second reading added R13 and
 R14, and a third, of the crossings, the layout of int1, the model and the
-decimator, added R15 to R19. The table keeps each finding with its failing case, how the design
-answers it, and the run or test that shows the answer. Where that run is
-not built yet, the row says so and the item stands in ``signoff/pending``.
+decimator, added R15 to R19. A fourth, of the power-down and OSR modes,
+the seeded model figures and the CPU of CI, added R20 to R24. The table
+keeps each finding with its failing case, how the design answers it, and
+the run or test that shows the answer. Where that run is not built yet,
+the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +28,10 @@ not built yet, the row says so and the item stands in ``signoff/pending``.
      - Nominal ratio 0.444 (c1 = b1 = 2/9, C1 = 5.493 pF), centred on the
        RC spread. Swing budgets of +-0.45 V a side. The model reads the
        corner's Rin, Rdac and C1 and clips both OTA outputs.
-     - Model bench at every corner (not built yet, pending).
+     - The model bench at every corner takes Rin, Rdac and C1 from its own
+       runs and prints the peak |v1| and |v2|. ``make model-crossings`` and
+       the sine transient (``make sine``) repeat it at the crossings (design
+       notes).
    * - R2
      - Reading v(o1)/v(s1) with the loop closed measures C1's coupling, so
        a 38 MHz OTA reads 72 to 97 MHz and passes.
@@ -175,3 +180,60 @@ not built yet, the row says so and the item stands in ``signoff/pending``.
      - minor
      - The sine bench sets ``minutes = 60``.
      - The log of ``make sine``, recorded in the design notes.
+   * - R20
+     - 25-bit decimator registers cannot hold positive full scale at
+       R = 256: a constant bs = 1 gives +2^24, which wraps to -2^24, and
+       the shifted word reads -2^22 (R16 again, 3 log2 R + 1 bits).
+     - serious
+     - 26-bit registers (3 log2 R + 2, the same rule that gives 20 bits at
+       R = 64). data[23:0] and the shifts of 7, 4, 1 and -2 bits stay.
+     - The decimator bench runs the constant-one and constant-zero streams,
+       with every other stream, in all four modes against the direct-form
+       FIR of that R (decimator_tb).
+   * - R21
+     - The CPU baseline of CI came from one quiet machine. On slower
+       machines the same run may cost about 200 CPU-minutes before the
+       power-down benches and the seeded model are added.
+     - serious
+     - ``.ci/run`` prints its CPU time. int1 is simulated from Magic's
+       extraction with each device's fingers merged back into the
+       schematic's devices (``layout/merge_fingers.py``, signoff's
+       ``extracted`` key), before any bench was added. Each new bench has an
+       allotment: a power-down bench under a CPU-minute a run, the seeded
+       model under twice its former time.
+     - The CPU line of ``.ci/run`` on a clean clone, recorded in the README
+       and the design notes with the dc bench's CPU before and after the
+       merge.
+   * - R22
+     - Once bias and capdac are drawn, ``startup_gate_on_vss.patch`` and
+       ``cd2_half_size.patch`` patch schematics that no bench simulates, so
+       both faults pass and CI fails on that landing. After every block is
+       drawn no block stays schematic for the power-down fault either.
+     - serious
+     - When a block is drawn, its circuit fault becomes one patch that
+       changes ``spice/BLOCK.spice`` and ``layout/BLOCK.py`` the same way,
+       built with ``make gds``, so LVS still matches and the named row
+       fails.
+     - Not built yet: every block but int1 is still a schematic, so each
+       fault still sits in a schematic that the benches simulate (the fault
+       list of ``signoff run``). Applies when the next block is drawn.
+   * - R23
+     - A single white input density understates the noise in narrow bands,
+       since flicker falls slowly with the band (about 28 uV in 80 kHz and
+       23.5 uV in 40 kHz against 34.5 uV in 160 kHz), so the expected
+       78 dB at OSR 128 is high.
+     - minor
+     - Expect 74 to 75 dB at OSR 128. int1_noise also prints the noise to
+       80 kHz and 40 kHz, and the model takes a white plus 1/f input noise
+       from the model bench's noise run.
+     - The model bench's SNDR for each OSR beside int1_noise's band
+       integrals (design notes, datasheet).
+   * - R24
+     - With rsti high the StrongARM stops, but the comparator's clock
+       buffer, the flip-flop clocks and the rzw replica still toggle, about
+       4.5 uA at 20.48 MHz against the 1 uA allowed in power-down.
+     - minor
+     - pd gates the clock in the first gate of every clock input (the
+       comparator's StrongARM and flip-flop clock inputs, the clock
+       generator's input buffer).
+     - pd_current_typical and pd_current with the clock running.
