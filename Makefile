@@ -99,5 +99,5 @@ clean:
 # How far the model's seed means move for one unit in the last printed digit
 # of each block parameter (outside CI); MODEL_PARAMETERS names the run
 .PHONY: model-sensitivity
-model-sensitivity:
+model-sensitivity: $(MODEL_PARAMETERS)
 	$(PYTHON) extra/model_sensitivity.py $(MODEL_PARAMETERS)

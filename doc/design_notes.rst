@@ -239,6 +239,10 @@ model bench (``benches/model.py``) measures its parameters at its corner with
 ``parameters.txt`` in its run folder, reads them back and prints the
 figures.
 
+The model now runs 8 seeds at once and takes a white plus 1/f input noise
+(see "Model figures over seeds and bands" below). The figures in this
+section are from the single-seed model that came first.
+
 Where the block runs differ from the plan
    OTA2's gain and settling come from a clocked transient of int2, the cap
    DAC and the clock generator (with the comparator as the load on o2),
@@ -971,7 +975,14 @@ Ringing in the wake bench's ammeters
 Loop timing with the gated clock inputs
    With Xck1 and Xb1 as two-input gates, loop_delay at fast_hot moved by
    under 10 ps, rzw_after_db went from 60.3 to 54.7 ps at 85 C (63.5 ps
-   at -40 C either way) and sample_margin from 0.615 to 0.608 ns.
+   at -40 C either way) and sample_margin from 0.615 to 0.608 ns. The
+   NOR at Xck1 charges ckbf through two PMOS in series, so the flip-flop
+   opens later against the replica than with the inverter. Its PMOS went
+   from 6 to 9 um. On the merged netlist of the extracted int1 at
+   fast_hot (``signoff sim signoff/skycid.toml loop_delay --corner
+   fast_hot --at temp=-40,85``) rzw_after_db read 63.5 / 54.7 ps (-40 /
+   85 C) with 6 um, 62.4 / 63.5 ps with 9 um and 63.9 / 59.2 ps with
+   12 um, and the least sample margin 0.609, 0.599 and 0.596 ns.
 
 Runs of the power-down work outside CI
    XRS moved from w = 2 um, a width Magic does not extract, to 2.85 um at
@@ -1006,3 +1017,83 @@ Runs of the power-down work outside CI
    after pd rose, rzw stayed below 0.3 mV, rsti above 1.79 V and bs at 0.
    After pd fell, rsti fell at 1.075 us, two falling clock edges later,
    and the bitstream ran again.
+
+int1 with merged fingers and its power-down row
+-----------------------------------------------
+
+Magic extracts every finger as a device of its own, so the extracted int1
+held about 190 MOS against 55 in the schematic, and each dc run spent most
+of its time evaluating them. ``layout/merge_fingers.py`` reads Magic's
+netlist of int1 (``signoff extract extra/int1_magic.toml int1``, a
+configuration outside ``signoff/`` because signoff refuses to extract a cell
+whose ``extracted`` file is still missing) and the schematic. It groups the
+fingers by model, length, gate, bulk and the pair of diffusion nets, and
+writes each group as the schematic's devices of that group, with the
+schematic's w and nf and the group's drain and source areas shared out by
+width. Dummies, which the schematic does not have, stay as one device of
+all their fingers, and every wiring capacitor, MIM unit and resistor
+segment is copied as Magic wrote it. A group whose width differs from the
+schematic's by more than 1 %, a finger count that differs, or a schematic
+device with no fingers stops the script. ``make netlists`` writes
+``build/merged/int1.spice``, and both configurations take it through the
+``extracted`` key, which signoff accepts only if it matches the schematic
+and holds at least half of Magic's capacitance. int1's 229 extracted
+devices become 45 MOS, 18 resistor segments and 16 MIM units, with all
+221 wiring capacitors (1897 fF).
+
+The mismatch of a merged device follows the schematic's device, one draw
+per device, where Magic's netlist drew once per finger. That is how the
+schematic and the layout are meant to match.
+
+Power-down row
+   int1's eight power-down devices (``spice/int1.spice``, XMD*) are drawn
+   in one row above the PMOS ring (``power_down`` in ``layout/int1.py``).
+   Each pull-up PMOS sits at the top of a met3 riser of the net it parks
+   (cmo, x1, ib on the axis, x2), in an n-well bridged to the ring's, with
+   its source on the ring's vdd side. The pull-downs of vbn and vbo and the
+   pd inverter's NMOS stand to the right on their own p-tap, which a met3
+   riser ties to the NMOS ring. pdb runs on met2 over the PMOS gates, pd
+   under the NMOS gates, and the pd port is labelled there. The cell grew
+   from 195.6 to 198.75 um in height (152.25 um wide). KLayout's and Magic's DRC and the LVS
+   match passed on the first drawing (``signoff run signoff/int1.toml
+   --only drc,lvs``).
+
+   int1_loop on the merged netlist of the redrawn int1 (``signoff sim
+   signoff/skycid.toml int1_loop --corner tt,slow_cold,fast_hot``):
+
+   =========  =====  =========  ======  =========
+   Corner     Temp.  UGBW MHz   PM deg  CM PM deg
+   =========  =====  =========  ======  =========
+   tt         -40 C  97.54      83.15   68.59
+   tt         85 C   88.06      78.91   68.10
+   slow_cold  -40 C  67.95      89.56   71.61
+   slow_cold  85 C   66.78      85.75   70.68
+   fast_hot   -40 C  133.49     74.76   64.88
+   fast_hot   85 C   113.12     71.22   65.85
+   =========  =====  =========  ======  =========
+
+   The merged netlist of the int1 without power-down devices had given
+   97.55 / 88.12 MHz and 83.22 / 78.97 degrees at tt, and Magic's own
+   netlist 97.70 / 88.26 MHz and 83.28 / 79.02 degrees, so the merge moves
+   the loop by under 0.2 % and the power-down devices by less.
+
+CPU of the dc bench before and after the merge
+   ``signoff sim signoff/skycid.toml dc --corner tt -j 6`` (the tt run and
+   its five mismatch samples), on the commit before the power-down work,
+   once with Magic's netlist and once with the merged one, side by side on
+   a machine loaded with about 17 jobs on 8 cores: 4582 s of CPU (bash
+   ``times``, 76.4 minutes, 32 minutes of wall time) with Magic's netlist
+   and 3415 s (56.9 minutes, 29 minutes of wall time) with the merged
+   one, 25 % less. The tt means were 0.40048 / -0.40000 and 0.40000 /
+   -0.40048, and the power 1.7979 and 1.7978 mW. Over the five samples the
+   worst error was 0.0077 FS with Magic's netlist and 0.0034 FS with the
+   merged one, since the mismatch is now drawn per device.
+
+Power-down benches on the extracted int1
+   ``signoff sim signoff/skycid.toml pd_current wake --corner
+   tt,slow_cold,fast_hot -j 8`` on the merged netlist of the redrawn int1
+   gave pd_current 0.0328, 0.0015 and 9.427 uA at tt, slow_cold and
+   fast_hot, and wake 0.530 / 0.454, 0.699 / 0.587 and 0.404 / 0.345 us
+   (-40 / 85 C), within 0.03 us of the schematic's. The nine runs took
+   106 s of CPU in all, about 12 s a run.
+

@@ -96,7 +96,7 @@ Cdec dec vss 10f $ wire load estimate
 Cdecb decb vss 10f $ wire load estimate
 
 * Flip-flop clocks, shared with the rzw replica
-Xck1 pd clk ckbf vdd vss cmp_nor2 wn=1 wp=6 $ pd gate, drives like the inverter it replaces
+Xck1 pd clk ckbf vdd vss cmp_nor2 wn=1 wp=9 $ pd gate, pull-up sized to keep rzw 60 ps behind db at fast_hot
 Xck2 ckbf ckf vdd vss cmp_inv wn=1 wp=3
 
 * Decision flip-flop

@@ -11,3 +11,12 @@ def load(name, path):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def figures(output):
+    """Figures a script printed as 'name = value', each name with every value it was given."""
+    result = {}
+    for line in output.splitlines():
+        name, value = line.split(" = ")
+        result.setdefault(name, []).append(float(value))
+    return result

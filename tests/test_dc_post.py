@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scripts import figures
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 20.48e6
@@ -46,14 +47,6 @@ def run_post(folder):
                           capture_output=True, text=True, timeout=60,
                           env={**os.environ, "SIGNOFF_VDD": str(VDD), "SIGNOFF_VREFP": "1.3",
                                "SIGNOFF_VREFN": "0.5"})
-
-
-def figures(output):
-    result = {}
-    for line in output.splitlines():
-        name, value = line.split(" = ")
-        result.setdefault(name, []).append(float(value))
-    return result
 
 
 def test_dc_post_known_streams(tmp_path):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scripts import figures
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -50,14 +51,6 @@ def run_post(folder):
     return subprocess.run([sys.executable, str(ROOT / "benches" / "wake_post.py"), "--folder", str(folder)],
                           capture_output=True, text=True, timeout=60,
                           env={**os.environ, "SIGNOFF_VDD": str(VDD)})
-
-
-def figures(output):
-    result = {}
-    for line in output.splitlines():
-        name, value = line.split(" = ")
-        result.setdefault(name, []).append(float(value))
-    return result
 
 
 def test_known_settling_times(tmp_path):

@@ -9,9 +9,11 @@ The second integrator is switched-capacitor. The loop is designed in discrete
 time and mapped onto the RC integrator by impulse invariance, for a
 half-period return-to-zero DAC pulse delayed by half a clock period
 (`skycid/transform.py`). A sinc3 decimator in SystemVerilog
-(`rtl/sinc3.sv`) turns the bitstream into 20-bit words at 320 kHz, and a
-Python model of the loop (`skycid/model.py`) gives the figures that need
-long records. The datasheet is `doc/datasheet.md`.
+(`rtl/sinc3.sv`) turns the bitstream into 24-bit words at 320 kHz, or at
+640, 160 or 80 kHz for oversampling ratios of 32, 128 and 256. A
+power-down input (`pd`) turns the modulator off in the microcontroller's
+sleep. A Python model of the loop (`skycid/model.py`) gives the figures
+that need long records. The datasheet is `doc/datasheet.md`.
 
 ```
             Rin          ┌────────┐ o1    ┌────────────┐ o2   ┌────────────┐ dec
@@ -84,8 +86,8 @@ of the dc bench).
 ![int1 layout](doc/int1_layout.png)
 
 `layout/int1.py` draws the first integrator (OTA1 with its CMFB, the reset
-switches, Rin and C1) with klayout.db into `build/gds/int1.gds`, 152.2 µm by
-195.6 µm. The picture is made from that GDS by `layout/render.py`
+and power-down switches, Rin and C1) with klayout.db into
+`build/gds/int1.gds`, 152.25 µm by 198.75 µm. The picture is made from that GDS by `layout/render.py`
 (`make plots`). C1 sits in the middle as four rows of two 26 µm MIM units,
 interleaved P, N, N, P from the bottom, with dummy strips at both ends. The
 s1 buses run up its sides on met4 and the o1 buses on met3, each pair next to
@@ -94,6 +96,15 @@ vertical axis, with the input quad (ABBA over BAAB, dummy fingers at each
 row end) on the axis, the NMOS in a p-tap ring and the PMOS in an n-tap ring.
 The Miller and CMFB capacitors and the sense resistors stand beside the
 array, and the Rin segments (dummy, P, N, N, P, dummy) lie along the bottom.
+The power-down switches sit in one row above the PMOS ring, each at the top
+of a riser of the net that it parks.
+
+Magic extracts every finger as a device of its own. `make netlists` takes
+Magic's netlist and merges each device's fingers back into the schematic's
+devices, keeping every wiring capacitor (`layout/merge_fingers.py`), and
+the benches simulate that netlist through signoff's `extracted` key. The
+merge moved int1_loop by under 0.2 % and took a quarter off the dc bench's
+CPU (design notes).
 
 `signoff run signoff/int1.toml` checks int1 alone: zero errors in the
 kit's KLayout deck and in Magic's full rules, an LVS match against
@@ -124,17 +135,24 @@ means that everything that failed is an open item of `signoff/pending`.
 
 ## Commands
 
+On a fresh machine, `bash .ci/run` installs what the project needs, builds
+everything and runs every test and sign-off (about 45 minutes on eight
+cores). `make sim` then runs the main job, the whole modulator at tt.
+
 | Command | What it does |
 |---|---|
+| `bash .ci/run` | Installs the packages, then `make check`; prints its wall and CPU time |
+| `make sim` | Builds int1's netlist, then runs the whole modulator at tt (the dc bench, +0.4 and -0.4 FS) through `signoff sim` |
+| `make check` | Builds int1's netlist, runs the Python tests, then `signoff run` on each configuration in `signoff/` |
 | `make gds` | Draws int1 into `build/gds/int1.gds` with `layout/int1.py` |
-| `make sim` | Runs the whole modulator at tt (the dc bench, +0.4 and -0.4 FS) through `signoff sim` |
-| `make check` | Draws int1, runs the Python tests, then `signoff run` on each configuration in `signoff/` (what `.ci/run` calls) |
-| `make plots` | Renders `doc/int1_layout.png` from the GDS, and the model's plots in `doc/` from the last `signoff run` |
+| `make netlists` | Draws int1, extracts it with Magic and merges its fingers into `build/merged/int1.spice` |
+| `make plots` | Renders `doc/int1_layout.png` from the GDS, and the model's plots in `doc/` from the last `signoff run` of `signoff/skycid.toml` (starting one if there is none) |
 | `make flow` | The decimator through the stock OpenROAD flow on sky130hd (`flow/run.py`, as the decimator_flow bench runs it) |
 | `make model-crossings` | The model bench at the three crossings (outside CI) |
 | `make crossings` | The short benches at the three crossings at -40 and 85 C, and dc once per crossing (outside CI) |
 | `make mismatch` | 30 fixed-seed mismatch samples of loop_delay and int1_loop at tt (outside CI) |
 | `make sine` | The 1024-clock -6 dBFS sine transient at slow_fast_passives, -40 C (outside CI, about an hour) |
+| `make model-sensitivity` | How far the model's 8-seed means move when each block parameter moves by one unit in its last printed digit (outside CI) |
 
 `.ci/run` installs the Debian and Python packages (`requirements.txt`), then
 calls `make check`. It expects ngspice 45, the sky130A kit under `$PDK_ROOT`,
@@ -152,9 +170,9 @@ registries here.
 | `skycid/` | The transform, the loop model, the model's block runs, the measurement code, the plots and kit helpers (Python) |
 | `rtl/` | The sinc3 decimator (SystemVerilog) |
 | `flow/` | The decimator's ORFS configuration, constraints and the script that runs and times it |
-| `layout/` | The int1 layout script and the PNG renderer (klayout.db) |
+| `layout/` | The int1 layout script, the finger merge of its extraction and the PNG renderer (klayout.db) |
 | `signoff/` | The sign-off configurations (`skycid.toml`, `int1.toml`), the locked limits and the open items |
-| `extra/` | The configuration of the runs outside CI (crossings, mismatch, sine) |
+| `extra/` | The configurations of the runs outside CI (crossings, mismatch, sine) and of int1's Magic extraction, and the model's sensitivity script |
 | `tests/` | pytest tests, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | Datasheet, design review, design notes, and the plots |
 
@@ -162,16 +180,17 @@ registries here.
 
 | Block | File | Ports |
 |---|---|---|
-| Bias | `bias.spice` | ib1 ib2 vdd vss |
-| Integrator 1 | `int1.spice` (with `ota1`) | vinp vinn s1p s1n a1p a1n o1p o1n cm1o cm1i vcm rst ib1 vdd vss |
+| Bias | `bias.spice` | ib1 ib2 pd vdd vss |
+| Integrator 1 | `int1.spice` (with `ota1`) | vinp vinn s1p s1n a1p a1n o1p o1n cm1o cm1i vcm rst pd ib1 vdd vss |
 | RZ DAC | `rzdac.spice` | d db rzw vrefp vrefn vcm s1p s1n vdd vss |
-| Integrator 2 | `int2.spice` (with `ota2`) | o1p o1n s2p s2n a2p a2n o2p o2n cm2o cm2i vcm rst p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdd vss |
+| Integrator 2 | `int2.spice` (with `ota2`) | o1p o1n s2p s2n a2p a2n o2p o2n cm2o cm2i vcm rst pd p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdd vss |
 | Cap DAC | `capdac.spice` | dec decb p1 p1b p2 p2b vrefp vrefn vcm s2p s2n vdd vss |
-| Comparator | `comparator.spice` | o2p o2n clk rst dec decb d db rzw rsti vdd vss |
-| Clock generator | `clockgen.spice` | clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss |
-| Top level | `skycid.spice` | vinp vinn clk rst vrefp vrefn vcm bs vdd vss |
+| Comparator | `comparator.spice` | o2p o2n clk rst pd dec decb d db rzw rsti vdd vss |
+| Clock generator | `clockgen.spice` | clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss |
+| Top level | `skycid.spice` | vinp vinn clk rst pd vrefp vrefn vcm bs vdd vss |
 
 The OTA gates (a1, a2) and the CMFB control nodes (cm1o and cm1i, cm2o and
 cm2i) are ports of their integrators so that the loop benches can break each
 loop where it closes. The top level joins a1 to s1, a2 to s2, cm1o to cm1i
-and cm2o to cm2i.
+and cm2o to cm2i. pd reaches every block but the two DACs, which the
+internal reset (rsti) and the frozen phases hold in their zero states.

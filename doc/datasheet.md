@@ -2,8 +2,11 @@
 
 SKYCID converts a differential analog input into a 1-bit stream at
 20.48 MHz for a 160 kHz band (oversampling ratio 64), and a sinc3 decimator
-turns that stream into 20-bit words at 320 kHz. It is built for the ADC of
-a SKY130 microcontroller. The input pin sees only resistors, so the source
+turns that stream into 24-bit words at 320 kHz. The decimator also runs at
+oversampling ratios of 32, 128 and 256, which trade output rate for
+resolution, and a power-down input turns the modulator off in the
+microcontroller's sleep. It is built for the ADC of a SKY130
+microcontroller. The input pin sees only resistors, so the source
 needs no sampling driver and no anti-alias filter: the continuous-time first
 integrator filters the input before it is sampled.
 
@@ -32,7 +35,7 @@ invariance) for that half-period pulse.
      └─────────────────── d, rzw (falling clock edge) ────────────┤
                                                                    ▼
                                                      ┌──────────────────────┐
-                                                     │ sinc3, R = 64        │ data[19:0]
+                                                     │ sinc3, R = 32 to 256 │ data[23:0]
                                                      │ (rtl/sinc3.sv)       ├──────────►
                                                      └──────────────────────┘ valid
 ```
@@ -50,6 +53,7 @@ Modulator (`skycid`, `spice/skycid.spice`):
 | vinp, vinn | input | Differential input, full scale ±0.8 V at a 0.9 V common mode |
 | clk | input | 20.48 MHz clock, 50 % duty |
 | rst | input | Reset, active high. Shorts both integrators and holds the DAC at zero; released on a falling clock edge by an internal two-stage synchroniser |
+| pd | input | Power-down, active high, asynchronous, CMOS level. Turns the bias and both OTAs off, forces the internal reset and stops the clock inside the macro. Overrides rst |
 | vrefp, vrefn, vcm | input | References, nominally 1.3 V, 0.5 V and 0.9 V |
 | bs | output | Bitstream, 1 when the input is positive; changes after the falling clock edge |
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
@@ -60,9 +64,10 @@ Decimator (`sinc3`, `rtl/sinc3.sv`):
 |---|---|---|
 | clk | input | The modulator's clock |
 | rst_n | input | Synchronous reset, active low |
+| osr[1:0] | input | Decimation ratio, read while rst_n is low: 0 is R = 32, 1 is R = 64, 2 is R = 128, 3 is R = 256 |
 | bs | input | Bitstream from the modulator (1 = +1, 0 = -1) |
-| data[19:0] | output | Signed output word, full scale ±2^18 |
-| valid | output | High for one clock when a new word is on data, every 64 clocks |
+| data[23:0] | output | Signed output word, full scale ±2^22 in every mode |
+| valid | output | High for one clock when a new word is on data, every R clocks |
 
 ## Operating conditions
 
@@ -77,6 +82,23 @@ Decimator (`sinc3`, `rtl/sinc3.sv`):
 The references come from the system through a low impedance. Each DAC pulse
 draws 20 µA a side from vrefp and vrefn, so the benches drive them through
 50 Ω with 100 nF of decoupling.
+
+## Power-down
+
+While pd is high the bias core is off and its start-up leg is cut, both
+OTAs have their gate rails at the off rails, and the internal reset holds
+both integrators shorted and the DACs at vcm. The clock is gated in the
+first gate of each clock input of the comparator and the clock generator,
+so nothing inside the macro toggles, and no reference current flows. The
+input pins still see Rin through the reset switches, so each of vinp and
+vinn stays 40 kΩ to vcm while vcm is driven.
+
+To power up, the system keeps rst high, takes pd low, waits the wake-up
+time and then takes rst low, as after any reset. The bias restarts on its
+own in about 0.2 µs, and int1's common-mode feedback node is the last to
+settle. 5 µs covers every corner with room to spare (the slowest measured
+is 0.70 µs at slow_cold, -40 C). pd may rise at any time: the conversion
+stops at once, and pd overrides rst.
 
 ## Electrical characteristics
 
@@ -158,22 +180,26 @@ The drawn first integrator, 152.2 µm by 195.6 µm (`layout/int1.py`).
 
 ## Decimator
 
-`rtl/sinc3.sv` is a third-order CIC decimator by 64: three integrators at
-20.48 MHz and three combs at 320 kHz, 20-bit two's-complement registers
-that wrap by design. Its output is the 190-tap sinc3 filter of the
-bitstream, with bs = 1 read as +1 and bs = 0 as -1, so a constant 1 gives
-+2^18 = 262144 and a constant 0 gives -262144. The output lags the filter by
-three input samples, since each integrator is a register, and valid is
-high for one clock every 64. The response has nulls at multiples of
-320 kHz and falls by 11.8 dB at 160 kHz, half the output rate, so the
-filtering that follows in the microcontroller must correct the droop near
-the band edge.
+`rtl/sinc3.sv` is a third-order CIC decimator: three integrators at
+20.48 MHz and three combs at the output rate, with 26-bit two's-complement
+registers that wrap by design. osr selects the ratio R while rst_n is low,
+and a change of osr takes effect only at the next reset. The output is the
+sinc3 filter of the bitstream (3R - 2 taps), with bs = 1 read as +1 and
+bs = 0 as -1, shifted so that full scale is ±2^22 in every mode: a constant
+1 gives +4194304 and a constant 0 gives -4194304. Each word lags the
+filter by three input samples, since each integrator is a register. The
+first three words after reset hold a partly filled filter, so valid skips
+them and the first word comes 4R clocks after reset.
 
-| Figure | Value | Source |
-|---|---|---|
-| Bench mismatches against the reference filter | 0 | `decimator_tb`, Icarus, CI |
-| Unknown output bits after reset | 0 | `decimator_tb`, Icarus, CI |
-| Worst setup or hold slack, ss 100 C 1.60 V, 5 % derate | 0.348 ns | `decimator_flow`, routed, CI |
-| Worst setup or hold slack, ff -40 C 1.95 V, 5 % derate | 0.258 ns | `decimator_flow`, routed, CI |
-| Routing violations | 0 | `decimator_flow`, CI |
-| Flip-flops, cell area | 147, 9263 µm² | `flow/run.py`, sky130hd |
+| osr | R | Output rate | Band fs/(2R) | CIC word to data | First valid word after reset |
+|---|---|---|---|---|---|
+| 0 | 32 | 640 kHz | 320 kHz | left 7 bits | 128 clocks (6.25 µs) |
+| 1 | 64 | 320 kHz | 160 kHz | left 4 bits | 256 clocks (12.5 µs) |
+| 2 | 128 | 160 kHz | 80 kHz | left 1 bit | 512 clocks (25 µs) |
+| 3 | 256 | 80 kHz | 40 kHz | right 2 bits | 1024 clocks (50 µs) |
+
+The response has nulls at multiples of the output rate and falls by
+11.8 dB at half the output rate, so the filtering that follows in the
+microcontroller must correct the droop near the band edge.
+
+DECIMATOR_TABLE
