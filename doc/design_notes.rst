@@ -619,8 +619,9 @@ CPU time of the dc bench
    slots held by the model bench, so the benches took 2150 s, the planted
    faults 635 s (the Cd2 fault reruns the model bench at three corners),
    ``make check`` 2894 s and the whole run 48 minutes, against 57 before.
-   Still over the 30-minute aim; what is left is an extracted int1 with
-   merged fingers, which Magic's LVS extraction does not give here.
+   Still over the 30-minute aim. The merged-finger netlist of int1 ("int1
+   with merged fingers and its power-down row", below) took a quarter off
+   the dc bench's CPU.
 
 Oversampling ratios of the decimator
 ------------------------------------
@@ -1054,9 +1055,9 @@ Power-down row
    pd inverter's NMOS stand to the right on their own p-tap, which a met3
    riser ties to the NMOS ring. pdb runs on met2 over the PMOS gates, pd
    under the NMOS gates, and the pd port is labelled there. The cell grew
-   from 195.6 to 198.75 um in height (152.25 um wide). KLayout's and Magic's DRC and the LVS
-   match passed on the first drawing (``signoff run signoff/int1.toml
-   --only drc,lvs``).
+   from 195.6 to 198.75 um in height (152.25 um wide). KLayout's and
+   Magic's DRC and the LVS match passed on the first drawing
+   (``signoff run signoff/int1.toml --only drc,lvs``).
 
    int1_loop on the merged netlist of the redrawn int1 (``signoff sim
    signoff/skycid.toml int1_loop --corner tt,slow_cold,fast_hot``):
@@ -1096,4 +1097,25 @@ Power-down benches on the extracted int1
    fast_hot, and wake 0.530 / 0.454, 0.699 / 0.587 and 0.404 / 0.345 us
    (-40 / 85 C), within 0.03 us of the schematic's. The nine runs took
    106 s of CPU in all, about 12 s a run.
+
+CPU of the whole CI run
+   ``.ci/run`` on a clean clone of commit 32976f1 (CI=true, no HOME,
+   nothing else running on the eight cores) took 1703 s of wall time
+   (``make check`` 1696 s) and 142.9 CPU-minutes by bash ``times`` (141 min
+   35 s user and 1 min 19 s system in its children). The spec stage of
+   ``signoff/skycid.toml`` took 1124 s, with each dc run 10 minutes (file
+   times of its run folder), and the faults 428 s. The model bench took
+   226 to 259 s of CPU in its block runs and 36 to 45 s in the model a
+   corner, against 385 to 408 s and 67 to 82 s in the clean-clone run of
+   the single-seed model on Magic's netlist. The Cd2 fault reran the model
+   bench at all three corners. It now aims at sndr_typical, a copy of the
+   sndr row at tt alone, which takes two model runs off the faults.
+
+Peak SNDR with 8 seeds
+   The stretch row peak_sndr (68 dB, gates nothing) reads 69.18, 67.91 and
+   67.91 dB at tt, slow_cold and fast_hot as the peak of the 8-seed mean
+   curve, on the extracted int1, and misses by 0.1 dB at the two extreme
+   corners. At fast_hot the mean curve peaks at the -6 dBFS point itself.
+   With one seed the row had read 67.49 dB at slow_cold and 68.38 dB at
+   fast_hot, so the single records scattered either side of the mean.
 

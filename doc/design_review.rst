@@ -29,7 +29,7 @@ the row says so and the item stands in ``signoff/pending``.
        RC spread. Swing budgets of +-0.45 V a side. The model reads the
        corner's Rin, Rdac and C1 and clips both OTA outputs.
      - The model bench at every corner takes Rin, Rdac and C1 from its own
-       runs and prints the peak |v1| and |v2|. ``make model-crossings`` and
+       runs and prints the peak swings of v1 and v2. ``make model-crossings`` and
        the sine transient (``make sine``) repeat it at the crossings (design
        notes).
    * - R2

@@ -33,53 +33,67 @@ non-overlapping phases of stage 2 from the 50 % clock.
 
 ## Results
 
-The figures below come from `signoff run signoff/skycid.toml` on the
-committed sources, at the corners of `signoff/skycid.limits.toml`. int1 is
-drawn, and every bench that holds it simulates its extracted layout (Magic,
-capacitance only). The other blocks are schematics. Rows marked "ext." hold
-the extracted int1, rows marked "sch." hold only schematics. Temperatures
-are the corner's own for dc and the model, and -40 C and 85 C for the rows
-that state both (worst of the two shown).
+The figures below come from `.ci/run` on a clean clone of commit 32976f1
+(`signoff run` on both configurations, SIGNOFF PASS), at the corners of
+`signoff/skycid.limits.toml`. int1 is drawn, and every bench that holds it
+simulates its extraction (Magic, capacitance only) with the fingers merged
+back into the schematic's devices. The other blocks are schematics. Rows
+marked "ext." hold the extracted int1, rows marked "sch." hold only
+schematics. Temperatures are the corner's own for dc, pd_current and the
+model, and -40 C and 85 C for the rows that state both (worst of the two
+shown).
 
 | Row (bench) | Netlist | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| DC error at +0.4 / -0.4 FS (dc) | ext. | ≤ 0.03 FS | 0.0005 / 0.0000 | 0.0010 / 0.0010 | 0.0000 / 0.0005 |
+| DC error at +0.4 / -0.4 FS (dc) | ext. | ≤ 0.03 FS | 0.0005 / 0.0000 | 0.0000 / 0.0010 | 0.0010 / 0.0000 |
 | DC error, 5 mismatch samples at tt (dc) | ext. | ≤ 0.03 FS | worst 0.0077 | | |
-| Bitstream mean at +0.4 / -0.4 FS (dc) | ext. | | 0.40048 / -0.40000 | 0.40096 / -0.40096 | 0.40000 / -0.40048 |
-| Power at 1.8 V, with reference current (dc) | ext. | ≤ 6 mW | 1.80 mW | 1.11 mW at 1.62 V | 2.89 mW at 1.98 V |
-| Clock edge to DAC 50 % point (loop_delay) | ext. | 22.0 to 26.9 ns | 25.18 to 25.22 | 25.55 to 25.57 | 24.96 to 25.03 |
-| DAC pulse end to p1e fall (loop_delay) | ext. | | ≥ 0.86 ns | ≥ 1.37 ns | ≥ 0.62 ns |
-| rzw rise after db (loop_delay) | ext. | | ≥ 0.088 ns | ≥ 0.112 ns | ≥ 0.060 ns |
-| OTA1 UGBW in its integrator (int1_loop) | ext. | ≥ 60 MHz | 88.3 | 66.7 | 113.6 |
-| OTA1 phase margin (int1_loop) | ext. | ≥ 60° | 79.0 | 85.9 | 71.3 |
-| OTA1 common-mode margin (int1_loop) | ext. | ≥ 45° | 68.2 | 70.7 | 65.1 |
+| Bitstream mean at +0.4 / -0.4 FS (dc) | ext. | | 0.39952 / -0.40000 | 0.40000 / -0.40096 | 0.39904 / -0.40000 |
+| Power at 1.8 V, with reference current (dc) | ext. | ≤ 6 mW | 1.80 mW | 1.11 mW at 1.62 V | 2.87 mW at 1.98 V |
+| Clock edge to DAC 50 % point (loop_delay) | ext. | 22.0 to 26.9 ns | 25.15 to 25.20 | 25.53 to 25.56 | 24.94 to 25.01 |
+| DAC pulse end to p1e fall (loop_delay) | ext. | | ≥ 0.84 ns | ≥ 1.35 ns | ≥ 0.60 ns |
+| rzw rise after db (loop_delay) | ext. | | ≥ 0.081 ns | ≥ 0.123 ns | ≥ 0.062 ns |
+| OTA1 UGBW in its integrator (int1_loop) | ext. | ≥ 60 MHz | 88.1 | 66.8 | 113.1 |
+| OTA1 phase margin (int1_loop) | ext. | ≥ 60° | 78.9 | 85.8 | 71.2 |
+| OTA1 common-mode margin (int1_loop) | ext. | ≥ 45° | 68.1 | 70.7 | 64.9 |
 | Input noise, 10 Hz to 160 kHz at 85 C, .noise estimate (int1_noise) | ext. | ≤ 45 µV rms | 32.5 | 34.5 | 30.3 |
 | OTA2 phase margin in p2 (int2_loop) | sch. | ≥ 60° | 77.5 | 84.4 | 73.3 |
 | OTA2 common-mode margin in p2 (int2_loop) | sch. | ≥ 45° | 77.7 | 82.5 | 76.5 |
-| Bias current 5 µs after a 1 µs and a 100 µs ramp (bias_startup) | sch. | ≥ 2 µA | 8.82 | 6.79 | 11.54 |
-| Model SNDR, -6 dBFS, 160 kHz (model) | ext. | ≥ 62 dB | 68.9 | 66.7 | 67.8 |
-| Model SNDR loss, theta 0.45 or 0.55 (model) | ext. | ≤ 3 dB | 0.98 | -1.08 | 0.21 |
-| Model alias rejection at fs - 100 kHz, stretch (model) | ext. | ≥ 40 dB | 46.2 | 46.4 | 46.2 |
-| Model peak SNDR, stretch (model) | ext. | ≥ 68 dB | 68.9 | 67.5 (missed) | 68.4 |
-| Model mean at +0.4 / -0.4 FS (model) | ext. | | 0.40192 / -0.40192 | 0.40336 / -0.40336 | 0.40192 / -0.40144 |
-| Model against transistors, mean at ±0.4 FS (goal model_agreement_fs) | ext. | ≤ 0.02 FS | 0.0019 | | |
-| Decimator bench mismatches / unknown outputs (decimator_tb) | RTL | 0 / 0 | 0 / 0 | | |
-| Decimator slack at ss and ff Liberty, 5 % derate (decimator_flow) | routed | ≥ 0 ns | 0.348 / 0.258 | | |
+| Bias current 5 µs after a 1 µs and a 100 µs ramp (bias_startup) | sch. | ≥ 2 µA | 8.82 | 6.78 | 11.57 |
+| Power-down current from vdd, vrefp and vrefn, clock running (pd_current) | ext. | ≤ 1 µA at tt, ≤ 10 µA | 0.035 µA | 0.001 µA | 9.47 µA |
+| Wake-up time, pd falling to bias and CMFB settled (wake) | ext. | ≤ 5 µs | 0.53 | 0.70 | 0.40 |
+| Model SNDR, -6 dBFS, 160 kHz, mean ± std over 8 seeds (model) | ext. | ≥ 62 dB | 67.8 ± 0.5 | 66.9 ± 0.2 | 67.9 ± 0.4 |
+| Model SNDR loss, theta 0.45 or 0.55 (model) | ext. | ≤ 3 dB | 0.50 | 0.61 | 0.11 |
+| Model alias rejection at fs - 100 kHz, stretch (model) | ext. | ≥ 40 dB | 46.3 | 46.4 | 46.2 |
+| Model peak SNDR, stretch (model) | ext. | ≥ 68 dB | 69.2 | 67.9 (missed) | 67.9 (missed) |
+| Model mean at +0.4 / -0.4 FS (model) | ext. | | 0.40174 / -0.40192 | 0.40289 / -0.40295 | 0.40114 / -0.40126 |
+| Model against transistors, mean at ±0.4 FS (goal model_agreement_fs) | ext. | ≤ 0.02 FS | 0.0022 | | |
+| Decimator bench mismatches / unknown outputs, four modes (decimator_tb) | RTL | 0 / 0 | 0 / 0 | | |
+| Decimator slack at ss and ff Liberty, 5 % derate (decimator_flow) | routed | ≥ 0 ns | 0.813 / 0.259 | | |
 | Decimator routing violations (decimator_flow) | routed | 0 | 0 | | |
 
-The noise figure is an estimate from `.noise`, since ngspice has no periodic
-noise analysis. The model's figures take their block parameters from the
-model bench's own runs at each corner (the extracted int1 and the
-schematics of the other blocks). signoff's own table marks every row "met
-on the schematic", because each bench also holds schematic blocks; int1 in
-them is the extracted netlist. The peak SNDR stretch row, which gates
-nothing, is missed at slow_cold by 0.5 dB (see the design notes). Both
-`signoff run` configurations ended SIGNOFF PASS, with every planted fault
-caught. On a clean clone, `.ci/run` took 48 minutes on eight cores
-(`make check` 2894 s), of which 36 minutes went to the benches and 11 to the
-three planted faults. That is still over the 30-minute aim. The eight dc
-runs take 19 to 22 minutes each and bound the run (design notes, CPU time
-of the dc bench).
+The pd_current and wake rows are the project's own (`signoff/skycid.toml`),
+as is sndr_typical, a tt-only copy of the sndr row that the planted Cd2
+fault aims at. The noise figure is an estimate from `.noise`, since ngspice
+has no periodic noise analysis. Every model figure is the mean over 8 seeds
+(tone phase, noise, jitter and capacitor errors), with block parameters
+from the model bench's own runs at each corner (the extracted int1 and the
+schematics of the other blocks). The same records give the SNDR in the band
+of each oversampling ratio, with no row:
+
+| Model SNDR at -6 dBFS (peak over level), mean of 8 seeds | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| OSR 32, 320 kHz | 54.8 (56.8) | 53.2 (56.0) | 55.1 (55.1) |
+| OSR 64, 160 kHz | 67.8 (69.2) | 66.9 (67.9) | 67.9 (67.9) |
+| OSR 128, 80 kHz | 75.7 (80.1) | 75.3 (80.2) | 75.6 (78.4) |
+| OSR 256, 40 kHz | 79.4 (84.3) | 79.2 (84.4) | 79.5 (84.0) |
+
+signoff's own table marks every row "met on the schematic", because each
+bench also holds schematic blocks; int1 in them is the extracted netlist.
+The peak SNDR stretch row, which gates nothing, is missed by 0.1 dB at
+slow_cold and fast_hot (see the design notes). Every planted fault was
+caught (five in all). The run took 28 minutes of wall time on eight cores
+(`make check` 1696 s) and 142.9 CPU-minutes as `.ci/run` prints them
+(bash `times`: 141 min 35 s user and 1 min 19 s system in its children).
 
 ### int1 layout
 
@@ -110,7 +124,8 @@ CPU (design notes).
 kit's KLayout deck and in Magic's full rules, an LVS match against
 `spice/int1.spice`, the extraction, and the UGBW row on a bench
 (`benches/int1_alone.sp`) that stands in for the bias block, the DAC and
-stage 2. It ended SIGNOFF PASS.
+stage 2 (79.8 MHz worst, at tt and 85 C). It ended SIGNOFF PASS, with its
+layout fault caught by LVS.
 
 ### Runs outside CI
 
@@ -122,7 +137,9 @@ OTA1's outputs up to 0.35 V and OTA2's up to 0.25 V from vcm, within the
 0.45 V a side that both are sized for. The model bench at the three
 crossings (`make model-crossings`, extracted int1) gives an SNDR of 65.8 to
 68.6 dB, and at slow_fast_passives a peak |v1| of 0.66 V and |v2| of 0.48 V
-differential, half of which agrees with the sine transient within 3 %. The
+differential, half of which agrees with the sine transient within 3 %.
+These runs were made before the power-down devices, the merged-finger
+netlist and the 8-seed model, and were not repeated with them. The
 results, failures included, are in `doc/design_notes.rst`.
 
 ## Sign-off

@@ -102,71 +102,89 @@ stops at once, and pd overrides rst.
 
 ## Electrical characteristics
 
-Each figure names where it comes from. "CI" is `signoff run
-signoff/skycid.toml` on a clean clone (the run recorded in the README), at
-the corners tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V,
-85 C), at -40 C and 85 C where a row asks for both. "Crossings" are the runs
-outside CI of `doc/design_notes.rst` at fast_low_supply, slow_fast_passives
-and fast_slow_passives (`make crossings`, `make model-crossings`). int1 is
-simulated as its extracted layout (Magic, capacitance only) and the other
-blocks as schematics, except where a row says "schematic" for int1 too. The
-model figures come from `skycid/model.py` with block parameters that the
-model bench measures at the same corner. Typical is tt.
+Each figure names where it comes from. "CI" is `.ci/run` on a clean clone
+of commit 32976f1 (`signoff run signoff/skycid.toml`, the run recorded in
+the README), at the corners tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot
+(ff, 1.98 V, 85 C), and at -40 C and 85 C where a row asks for both. int1
+is simulated as its extracted layout (Magic, capacitance only, fingers
+merged into the schematic's devices) and the other blocks as schematics.
+The model figures come from `skycid/model.py` with block parameters that
+the model bench measures at the same corner, each the mean over 8 seeds.
+Typical is tt. The crossings (`make crossings`, `make model-crossings`)
+were run before the power-down devices and the 8-seed model, and are in
+`doc/design_notes.rst`, not in this table.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| SNDR | -6 dBFS tone near 40 kHz, 160 kHz band, 2^16 points | 65.8 | 68.9 | 68.9 | dB | model, CI and crossings |
-| Peak SNDR | input levels -40 to 0 dBFS | 67.5 | 68.9 | 68.9 | dB | model, CI and crossings |
-| SNDR loss for theta 0.45 or 0.55 against 0.5 | -6 dBFS | -1.1 | 1.0 | 1.0 | dB | model, CI and crossings |
-| Alias rejection | tone at fs - 100 kHz against one at 100 kHz | 46.1 | 46.2 | 46.4 | dB | model, CI and crossings |
-| Largest stable input | SNDR within 10 dB of its peak, no OTA clipping | -2 | -2 | -1 | dBFS | model, CI and crossings |
-| Recovery from overload | 256 clocks at 1.5 FS DC, then 0 | 13 | 27 | 27 | clocks | model, CI and crossings |
-| Peak \|v1\| (o1p - o1n) | -6 dBFS | 0.39 | 0.47 | 0.66 | V | model, CI and crossings |
-| Peak \|v2\| (o2p - o2n) | -6 dBFS | 0.29 | 0.31 | 0.48 | V | model, CI and crossings |
-| Bitstream mean error at +0.4 and -0.4 FS DC | triangular window of 128 clocks after 16 | 0 | 0.0005 | 0.0019 | FS | transistors, CI and crossings (int1 schematic at the crossings) |
-| Same, 5 fixed-seed mismatch samples | tt | 0.0019 | | 0.0077 | FS | transistors, CI |
-| Model against transistors, bitstream mean at ±0.4 FS | tt | | 0.0019 | | FS | model and transistors, CI |
-| Power, reference current included | tt 1.8 V; slow_cold 1.62 V; fast_hot 1.98 V | 1.11 | 1.80 | 2.89 | mW | transistors, CI |
-| Clock rise to DAC 50 % point | both decisions | 24.96 | 25.20 | 25.57 | ns | transistors, CI and crossings |
-| DAC pulse end to stage-2 sample | | 0.61 | 0.86 | | ns | transistors, CI and crossings |
-| OTA1 unity-gain bandwidth | in its integrator, -40 C and 85 C | 66.7 | 88.3 | 134.4 | MHz | transistors, CI and crossings |
-| OTA1 phase margin | differential | 71.3 | 79.0 | 89.6 | ° | transistors, CI and crossings |
-| OTA1 common-mode phase margin | | 64.7 | 68.2 | 71.6 | ° | transistors, CI and crossings |
-| Input-referred noise | 10 Hz to 160 kHz, 85 C, `.noise` estimate | 30.3 | 32.5 | 34.5 | µV rms | transistors, CI and crossings |
-| OTA2 phase margin | in phase p2, int2 schematic | 73.3 | 77.5 | 91.6 | ° | transistors, CI and crossings |
-| OTA2 common-mode phase margin | in phase p2, int2 schematic | 76.5 | 77.7 | 85.5 | ° | transistors, CI and crossings |
-| Bias current after start-up | 1 µs and 100 µs supply ramps | 6.79 | 8.82 | 13.9 | µA | transistors, CI |
+| SNDR, OSR 64 | -6 dBFS tone at 38.4 kHz, 160 kHz band, 2^16 points | 66.9 | 67.8 | 67.9 | dB | model, CI |
+| SNDR spread over seeds | one standard deviation of a single record | 0.2 | 0.5 | 0.5 | dB | model, CI |
+| Peak SNDR, OSR 64 | input levels -40 to 0 dBFS | 67.9 | 69.2 | 69.2 | dB | model, CI |
+| SNDR, OSR 32 | -6 dBFS, 320 kHz band | 53.2 | 54.8 | 55.1 | dB | model, CI |
+| SNDR, OSR 128 | -6 dBFS, 80 kHz band | 75.3 | 75.7 | 75.7 | dB | model, CI |
+| SNDR, OSR 256 | -6 dBFS, 40 kHz band | 79.2 | 79.4 | 79.5 | dB | model, CI |
+| Peak SNDR, OSR 32 / 128 / 256 | input levels -40 to 0 dBFS | 55.1 / 78.4 / 84.0 | 56.8 / 80.1 / 84.3 | 56.8 / 80.2 / 84.4 | dB | model, CI |
+| SNDR loss for theta 0.45 or 0.55 against 0.5 | -6 dBFS, same seeds | 0.11 | 0.50 | 0.61 | dB | model, CI |
+| Alias rejection | tone at fs - 100 kHz against one at 100 kHz | 46.2 | 46.3 | 46.4 | dB | model, CI |
+| Largest stable input | SNDR within 10 dB of its peak, no OTA clipping in any seed | -2 | -1 | -1 | dBFS | model, CI |
+| Recovery from overload | 256 clocks at 1.5 FS DC, then 0, slowest seed | 17 | 27 | 27 | clocks | model, CI |
+| Peak \|v1\| (o1p - o1n) | -6 dBFS, largest over seeds | 0.41 | 0.47 | 0.62 | V | model, CI |
+| Peak \|v2\| (o2p - o2n) | -6 dBFS, largest over seeds | 0.29 | 0.31 | 0.44 | V | model, CI |
+| Bitstream mean error at +0.4 and -0.4 FS DC | triangular window of 128 clocks after 16 | 0 | 0.0005 | 0.0010 | FS | transistors, CI |
+| Same, 5 fixed-seed mismatch samples | tt | 0.0005 | | 0.0077 | FS | transistors, CI |
+| Model against transistors, bitstream mean at ±0.4 FS | tt | | 0.0022 | | FS | model and transistors, CI |
+| Power, reference current included | tt 1.8 V; slow_cold 1.62 V; fast_hot 1.98 V | 1.11 | 1.80 | 2.87 | mW | transistors, CI |
+| Power-down current | pd high, clock running, from vdd, vrefp and vrefn | 0.001 | 0.035 | 9.47 | µA | transistors, CI |
+| Wake-up time | pd falling with rst high, until ib1 and ib2 are within 2 % and cm1 and cm2 within 10 mV | 0.34 | 0.53 | 0.70 | µs | transistors, CI |
+| Input resistance in power-down | each input to vcm | | 40 | | kΩ | design (Rin) |
+| Clock rise to DAC 50 % point | both decisions | 24.94 | 25.20 | 25.56 | ns | transistors, CI |
+| DAC pulse end to stage-2 sample | | 0.60 | 0.84 | | ns | transistors, CI |
+| OTA1 unity-gain bandwidth | in its integrator, -40 C and 85 C | 66.8 | 88.1 | 133.5 | MHz | transistors, CI |
+| OTA1 phase margin | differential | 71.2 | 78.9 | 89.6 | ° | transistors, CI |
+| OTA1 common-mode phase margin | | 64.9 | 68.1 | 71.6 | ° | transistors, CI |
+| Input-referred noise | 10 Hz to 160 kHz, 85 C, `.noise` estimate | 30.3 | 32.5 | 34.5 | µV rms | transistors, CI |
+| Same, to 80 kHz and to 40 kHz | 85 C, `.noise` estimate | 22.4, 17.1 | 23.9, 18.0 | 25.2, 18.9 | µV rms | transistors, CI |
+| OTA2 phase margin | in phase p2, int2 schematic | 73.3 | 77.5 | 91.6 | ° | transistors, CI |
+| OTA2 common-mode phase margin | in phase p2, int2 schematic | 76.5 | 78.4 | 85.5 | ° | transistors, CI |
+| Bias current after start-up | 1 µs and 100 µs supply ramps | 6.78 | 10.97 | 13.94 | µA | transistors, CI |
 
-The noise figure is an estimate, since ngspice has no periodic noise
-analysis and its devices make no noise in a transient. For typical UGBW and
-phase margins the tt value at 85 C is given. The model's SNDR is that of a
-single seeded run, so neighbouring figures scatter by about 1 dB (the
-theta loss is negative where 0.45 or 0.55 happened to read better than
-0.5). The peak SNDR falls short of the specification's 68 dB stretch goal
-at slow_cold (67.5 dB) and slow_fast_passives (67.5 dB).
+The noise figures are estimates, since ngspice has no periodic noise
+analysis and its devices make no noise in a transient. For typical UGBW,
+phase margins and bias current the tt value at 85 C is given, and for the
+wake-up time the slower tt figure (-40 C). A single model record
+scatters by the spread shown, so each model figure is the mean of 8 seeds
+run side by side. The peak SNDR falls short of the specification's 68 dB
+stretch goal by 0.1 dB at slow_cold and fast_hot. The power-down current is leakage, worst at
+fast_hot, 85 C, where the output stage of OTA1 and the logic that stays
+powered leak about 9.5 µA (design notes).
 
 ## Typical performance
 
 The plots are made by `make plots` from the loop model with the block
-parameters that the model bench measured at tt, and from the sndr row's
-values at each corner. They are generated files, and each PNG names its
-source in its metadata.
+parameters that the model bench measured at tt in the CI run above, and
+from the sndr row's values at each corner. Each model point is the mean of
+8 seeds, with one seed's standard deviation as its error bar. They are
+generated files, and each PNG names its source in its metadata.
 
 ![Bitstream spectrum](model_spectrum.png)
 
-The spectrum of the bitstream at -6 dBFS shows the second-order noise
-shaping, 40 dB per decade, with the band edge marked.
+The spectrum of the bitstream at -6 dBFS, averaged over the seeds, shows
+the second-order noise shaping, 40 dB per decade. The dashed line marks the
+160 kHz band edge and the dotted lines the edges for the other ratios.
 
 ![SNDR against input level](model_sndr_level.png)
 
-SNDR rises with the input level up to about -3 dBFS and collapses at 0 dBFS,
-where the loop overloads. The squares are the sndr row at each CI corner.
+SNDR rises with the input level up to about -3 dBFS in every band and
+collapses at 0 dBFS, where the loop overloads. At -6 dBFS, halving the
+band from OSR 32 to 64 gains 13 dB, and the next two halvings 8 dB and
+4 dB, against the 15 dB that a halving gives the quantisation noise alone,
+because the input noise and the clock jitter on the RZ DAC edges set the
+floor from OSR 128 up. The squares are the sndr row at each CI corner.
 
 ![SNDR against theta](model_sndr_theta.png)
 
 The DAC pulse can start anywhere from 0.40 to 0.60 of a period after the
-stage-2 sample and SNDR stays within 1.2 dB, about the scatter from run to
-run. The shaded span is the specification's ±0.05.
+stage-2 sample and the mean SNDR stays within 0.6 dB, less than the
+spread of a single record. The shaded span is the specification's ±0.05.
 
 ![Alias rejection](model_alias.png)
 
@@ -176,7 +194,7 @@ line. The model follows it within a few tenths of a dB.
 
 ![int1 layout](int1_layout.png)
 
-The drawn first integrator, 152.2 µm by 195.6 µm (`layout/int1.py`).
+The drawn first integrator, 152.25 µm by 198.75 µm (`layout/int1.py`), with its power-down row along the top.
 
 ## Decimator
 
@@ -202,4 +220,11 @@ The response has nulls at multiples of the output rate and falls by
 11.8 dB at half the output rate, so the filtering that follows in the
 microcontroller must correct the droop near the band edge.
 
-DECIMATOR_TABLE
+| Figure | Value | Source |
+|---|---|---|
+| Bench mismatches against the FIR of each R, four modes | 0 | `decimator_tb`, Icarus, CI |
+| Unknown output bits after reset | 0 | `decimator_tb`, Icarus, CI |
+| Worst setup or hold slack, ss 100 C 1.60 V, 5 % derate | 0.813 ns | `decimator_flow`, routed, CI |
+| Worst setup or hold slack, ff -40 C 1.95 V, 5 % derate | 0.259 ns | `decimator_flow`, routed, CI |
+| Routing violations | 0 | `decimator_flow`, CI |
+| Standard-cell area, fill excluded | 14350 µm² (193 flip-flops) | `decimator_flow`, sky130hd, CI |
