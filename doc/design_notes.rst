@@ -1109,7 +1109,10 @@ CPU of the whole CI run
    corner, against 385 to 408 s and 67 to 82 s in the clean-clone run of
    the single-seed model on Magic's netlist. The Cd2 fault reran the model
    bench at all three corners. It now aims at sndr_typical, a copy of the
-   sndr row at tt alone, which takes two model runs off the faults.
+   sndr row at tt alone (51.4 dB under the fault against 62). The
+   clean-clone ``.ci/run`` of that commit (cdf6ff0) took 1505 s of wall
+   time (``make check`` 1497 s, faults 219 s) and 133.9 CPU-minutes
+   (132 min 40 s user, 1 min 13 s system), with every figure as before.
 
 Peak SNDR with 8 seeds
    The stretch row peak_sndr (68 dB, gates nothing) reads 69.18, 67.91 and

@@ -35,7 +35,8 @@ non-overlapping phases of stage 2 from the 50 % clock.
 
 The figures below come from `.ci/run` on a clean clone of commit 32976f1
 (`signoff run` on both configurations, SIGNOFF PASS), at the corners of
-`signoff/skycid.limits.toml`. int1 is drawn, and every bench that holds it
+`signoff/skycid.limits.toml`. A second clean-clone run, of cdf6ff0, gave
+the same figures. int1 is drawn, and every bench that holds it
 simulates its extraction (Magic, capacitance only) with the fingers merged
 back into the schematic's devices. The other blocks are schematics. Rows
 marked "ext." hold the extracted int1, rows marked "sch." hold only
@@ -91,9 +92,13 @@ signoff's own table marks every row "met on the schematic", because each
 bench also holds schematic blocks; int1 in them is the extracted netlist.
 The peak SNDR stretch row, which gates nothing, is missed by 0.1 dB at
 slow_cold and fast_hot (see the design notes). Every planted fault was
-caught (five in all). The run took 28 minutes of wall time on eight cores
-(`make check` 1696 s) and 142.9 CPU-minutes as `.ci/run` prints them
-(bash `times`: 141 min 35 s user and 1 min 19 s system in its children).
+caught (five in all). The run of 32976f1 took 28 minutes of wall time on
+eight cores (`make check` 1696 s) and 142.9 CPU-minutes as `.ci/run`
+prints them (bash `times`, user and system of its children). In the run
+of cdf6ff0 the Cd2 fault reruns the model bench at tt alone, and `.ci/run`
+took 25 minutes (`make check` 1497 s) and 133.9 CPU-minutes (132 min 40 s
+user, 1 min 13 s system), within the 150 CPU-minutes that lets a machine
+with two cores land it.
 
 ### int1 layout
 
@@ -101,8 +106,8 @@ caught (five in all). The run took 28 minutes of wall time on eight cores
 
 `layout/int1.py` draws the first integrator (OTA1 with its CMFB, the reset
 and power-down switches, Rin and C1) with klayout.db into
-`build/gds/int1.gds`, 152.25 µm by 198.75 µm. The picture is made from that GDS by `layout/render.py`
-(`make plots`). C1 sits in the middle as four rows of two 26 µm MIM units,
+`build/gds/int1.gds`, 152.25 µm by 198.75 µm. The picture is made from
+that GDS by `layout/render.py` (`make plots`). C1 sits in the middle as four rows of two 26 µm MIM units,
 interleaved P, N, N, P from the bottom, with dummy strips at both ends. The
 s1 buses run up its sides on met4 and the o1 buses on met3, each pair next to
 the capacitor it belongs to. The OTA's two halves are mirror images about the

@@ -104,7 +104,7 @@ stops at once, and pd overrides rst.
 
 Each figure names where it comes from. "CI" is `.ci/run` on a clean clone
 of commit 32976f1 (`signoff run signoff/skycid.toml`, the run recorded in
-the README), at the corners tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot
+the README, repeated on cdf6ff0 with the same figures), at the corners tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot
 (ff, 1.98 V, 85 C), and at -40 C and 85 C where a row asks for both. int1
 is simulated as its extracted layout (Magic, capacitance only, fingers
 merged into the schematic's devices) and the other blocks as schematics.
