@@ -1122,3 +1122,10 @@ Peak SNDR with 8 seeds
    With one seed the row had read 67.49 dB at slow_cold and 68.38 dB at
    fast_hot, so the single records scattered either side of the mean.
 
+   The bench now also prints the seeds' spread at the level where the mean
+   curve peaks (peak_sndr_std_db, and peak_sndr_osrR_std_db for each R).
+   ``model.figures`` run by hand on the parameters.txt of each corner of
+   the clean-clone run of 83f03bc gave the same peaks and spreads of 0.42,
+   0.48 and 0.43 dB at tt, slow_cold and fast_hot for R = 64 (0.21 to
+   1.04 dB over the other ratios).
+

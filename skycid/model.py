@@ -559,8 +559,11 @@ def figures(p, seeds=SEEDS, length=2 ** 16):
     for column, ratio in enumerate(RATIOS):
         result[f"sndr_osr{ratio}_db"] = float(curve[-6][column])
         result[f"sndr_osr{ratio}_std_db"] = spread(sweep[-6][:, column])
-        result[f"peak_sndr_osr{ratio}_db"] = float(max(mean[column] for mean in curve.values()))
+        peak = max(curve, key=lambda level: curve[level][column])
+        result[f"peak_sndr_osr{ratio}_db"] = float(curve[peak][column])
+        result[f"peak_sndr_osr{ratio}_std_db"] = spread(sweep[peak][:, column])
     result["peak_sndr_db"] = result[f"peak_sndr_osr{RATIOS[SPEC]}_db"]
+    result["peak_sndr_std_db"] = result[f"peak_sndr_osr{RATIOS[SPEC]}_std_db"]
 
     nominal = tone_sndr(replace(p, theta=0.5), -6, length=length, seeds=seeds)[0][:, SPEC]
     moved = [tone_sndr(replace(p, theta=theta), -6, length=length, seeds=seeds)[0][:, SPEC]

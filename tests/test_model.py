@@ -170,7 +170,11 @@ def test_figures_are_means_over_the_same_seeds():
     for column, ratio in enumerate(model.RATIOS):
         curve = [sweep[level][:, column].mean() for level in model.LEVELS_DB]
         assert result[f"peak_sndr_osr{ratio}_db"] == pytest.approx(max(curve), abs=1e-12)
+        peak = model.LEVELS_DB[int(np.argmax(curve))]
+        assert result[f"peak_sndr_osr{ratio}_std_db"] == pytest.approx(
+            np.std(sweep[peak][:, column], ddof=1), abs=1e-12)
     assert result["peak_sndr_db"] == result["peak_sndr_osr64_db"]
+    assert result["peak_sndr_std_db"] == result["peak_sndr_osr64_std_db"]
     nominal = model.tone_sndr(replace(p, theta=0.5), -6, length=2 ** 13, seeds=seeds)[0][:, model.SPEC]
     moved = [model.tone_sndr(replace(p, theta=theta), -6, length=2 ** 13, seeds=seeds)[0][:, model.SPEC]
              for theta in (0.45, 0.55)]

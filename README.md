@@ -65,7 +65,7 @@ shown).
 | Model SNDR, -6 dBFS, 160 kHz, mean ± std over 8 seeds (model) | ext. | ≥ 62 dB | 67.8 ± 0.5 | 66.9 ± 0.2 | 67.9 ± 0.4 |
 | Model SNDR loss, theta 0.45 or 0.55 (model) | ext. | ≤ 3 dB | 0.50 | 0.61 | 0.11 |
 | Model alias rejection at fs - 100 kHz, stretch (model) | ext. | ≥ 40 dB | 46.3 | 46.4 | 46.2 |
-| Model peak SNDR, stretch (model) | ext. | ≥ 68 dB | 69.2 | 67.9 (missed) | 67.9 (missed) |
+| Model peak SNDR, mean ± std over 8 seeds at the peak level, stretch (model) | ext. | ≥ 68 dB | 69.2 ± 0.4 | 67.9 ± 0.5 (missed) | 67.9 ± 0.4 (missed) |
 | Model mean at +0.4 / -0.4 FS (model) | ext. | | 0.40174 / -0.40192 | 0.40289 / -0.40295 | 0.40114 / -0.40126 |
 | Model against transistors, mean at ±0.4 FS (goal model_agreement_fs) | ext. | ≤ 0.02 FS | 0.0022 | | |
 | Decimator bench mismatches / unknown outputs, four modes (decimator_tb) | RTL | 0 / 0 | 0 / 0 | | |
@@ -91,7 +91,10 @@ of each oversampling ratio, with no row:
 signoff's own table marks every row "met on the schematic", because each
 bench also holds schematic blocks; int1 in them is the extracted netlist.
 The peak SNDR stretch row, which gates nothing, is missed by 0.1 dB at
-slow_cold and fast_hot (see the design notes). Every planted fault was
+slow_cold and fast_hot, well inside one seed's spread (see the design
+notes). The spreads of the peak SNDR (peak_sndr_std_db) were added after
+that run and computed from its tt, slow_cold and fast_hot parameters with
+the same model; the run of the last commit prints them. Every planted fault was
 caught (five in all). The run of 32976f1 took 28 minutes of wall time on
 eight cores (`make check` 1696 s) and 142.9 CPU-minutes as `.ci/run`
 prints them (bash `times`, user and system of its children). In the run

@@ -118,6 +118,7 @@ were run before the power-down devices and the 8-seed model, and are in
 |---|---|---|---|---|---|---|
 | SNDR, OSR 64 | -6 dBFS tone at 38.4 kHz, 160 kHz band, 2^16 points | 66.9 | 67.8 | 67.9 | dB | model, CI |
 | SNDR spread over seeds | one standard deviation of a single record | 0.2 | 0.5 | 0.5 | dB | model, CI |
+| Peak SNDR spread over seeds | one standard deviation at the peak level | 0.4 | 0.4 | 0.5 | dB | model, CI parameters |
 | Peak SNDR, OSR 64 | input levels -40 to 0 dBFS | 67.9 | 69.2 | 69.2 | dB | model, CI |
 | SNDR, OSR 32 | -6 dBFS, 320 kHz band | 53.2 | 54.8 | 55.1 | dB | model, CI |
 | SNDR, OSR 128 | -6 dBFS, 80 kHz band | 75.3 | 75.7 | 75.7 | dB | model, CI |
