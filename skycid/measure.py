@@ -84,31 +84,17 @@ def sndr_db(samples, fs, band, signal_bins=4):
     side count as signal, DC and its window leakage are left out, and the
     rest of the band is noise and distortion.
     """
-    samples = record(samples)
-    length = samples.size
-    spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * blackmanharris(length, sym=False))) ** 2
-    last = int(band / fs * length)
-    if last <= 2 * signal_bins + 2:
-        raise MeasureError("band holds too few bins")
-    in_band = spectrum[:last + 1].copy()
-    in_band[:signal_bins + 1] = 0
-    tone = int(np.argmax(in_band))
-    low, high = max(tone - signal_bins, 0), tone + signal_bins + 1
-    signal = in_band[low:high].sum()
-    in_band[low:high] = 0
-    noise = in_band.sum()
-    if signal <= 0 or noise <= 0:
-        raise MeasureError("no tone, or no noise, in band")
-    return float(10 * np.log10(signal / noise))
+    return sndr_in_bands_db(samples, fs, [band], signal_bins)[0]
 
 
 def sndr_in_bands_db(samples, fs, bands, signal_bins=4):
-    """SNDR of one tone in each band [0, band] of one record, as sndr_db
-    counts it, in the order of `bands`.
+    """SNDR of one tone in each band [0, band] of one record, in the order
+    of `bands`, Blackman-Harris window.
 
-    The tone is the largest bin of the widest band, and it and its signal
-    bins must lie inside the narrowest, so that every band holds the same
-    signal. Noise and distortion are the rest of each band.
+    The tone is the largest bin of the widest band, DC and its window
+    leakage left out. It and `signal_bins` bins either side count as signal,
+    and they must lie inside the narrowest band, so that every band holds
+    the same signal. Noise and distortion are the rest of each band.
     """
     samples = record(samples)
     bands = [float(band) for band in bands]

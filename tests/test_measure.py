@@ -132,6 +132,13 @@ def test_sndr_in_bands_refuses_a_tone_outside_the_narrowest_band(bins):
         sndr_in_bands_db(tones([(bins, 1.0), (12, 1e-3)]), FS, BANDS)
 
 
+def test_sndr_refuses_a_tone_whose_bins_cross_the_band_edge():
+    # 40 kHz is bin 32 here: a tone at bin 29 reaches bin 33, one at 28 does not
+    assert sndr_db(tones([(27, 1.0), (12, 1e-3)]), FS, 40e3) == pytest.approx(60, abs=1e-6)
+    with pytest.raises(MeasureError):
+        sndr_db(tones([(29, 1.0), (12, 1e-3)]), FS, 40e3)
+
+
 @pytest.mark.parametrize("record, bands", [
     (np.full(2 ** 14, np.nan), BANDS), (np.zeros(100), BANDS),
     (tones([(21, 1.0)]), []), (tones([(21, 1.0)]), [40e3, FS])])
