@@ -86,8 +86,10 @@ def flatten(subcircuits, name, nets=None, prefix=""):
         elif MOS.match(model):
             if len(mapped) != 4:
                 raise NetlistError(f"{instance}: a MOS needs four nodes")
-            w = number(params.get("w", "nan"), line)
-            l = number(params.get("l", "nan"), line)
+            for key in ("w", "l"):
+                if key not in params:
+                    raise NetlistError(f"{instance} has no {key}")
+            w, l = number(params["w"], line), number(params["l"], line)
             nf = int(number(params.get("nf", "1"), line))
             devices.append((model, *mapped, w, l, nf))
     return devices

@@ -73,6 +73,8 @@ def test_garbled_input_fails():
         merge_fingers.merge(schematic, extracted.replace("w=2 l=2", "w=2u0 l=2", 1), "top")
     with pytest.raises(merge_fingers.NetlistError, match="has no ad"):
         merge_fingers.merge(schematic, extracted.replace("ad=0.58 ", "", 1), "top")
+    with pytest.raises(merge_fingers.NetlistError, match="XMR has no w"):
+        merge_fingers.merge(schematic.replace("w=1 l=0.15", "l=0.15"), extracted, "top")
     with pytest.raises(merge_fingers.NetlistError, match="no subcircuit top"):
         merge_fingers.merge(schematic, "* empty\n", "top")
 
