@@ -8,23 +8,29 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: netlists test
 
-gds: build/gds/int1.gds
+# Drawn blocks
+BLOCKS := int1
 
-build/gds/int1.gds: layout/int1.py
-	$(KLAYOUT_PYTHON) layout/int1.py
+gds: $(BLOCKS:%=build/gds/%.gds)
 
-# The benches simulate int1 from Magic's extraction with each device's fingers
-# merged back into the schematic's devices, every wiring capacitor kept.
-# Magic's netlist comes from a configuration outside signoff/, since signoff
-# refuses to extract a cell whose merged netlist is still missing.
-netlists: build/merged/int1.spice
+build/gds/%.gds: layout/%.py layout/devices.py
+	$(KLAYOUT_PYTHON) layout/$*.py
 
-build/extracted/int1.spice: build/gds/int1.gds spice/int1.spice extra/int1_magic.toml
-	signoff extract extra/int1_magic.toml int1
+# The benches simulate each drawn block from Magic's extraction with each
+# device's fingers merged back into the schematic's devices, every wiring
+# capacitor kept. Magic's netlists come from a configuration outside
+# signoff/, since signoff refuses to extract a cell whose merged netlist is
+# still missing.
+netlists: $(BLOCKS:%=build/merged/%.spice)
 
-build/merged/int1.spice: build/extracted/int1.spice spice/int1.spice layout/merge_fingers.py
+build/extracted/%.spice: build/gds/%.gds spice/%.spice extra/magic.toml
+	signoff extract extra/magic.toml $*
+
+build/merged/%.spice: build/extracted/%.spice spice/%.spice layout/merge_fingers.py
 	@mkdir -p $(@D)
-	$(PYTHON) layout/merge_fingers.py int1 spice/int1.spice build/extracted/int1.spice $@
+	$(PYTHON) layout/merge_fingers.py $* spice/$*.spice build/extracted/$*.spice $@
+
+.SECONDARY: $(BLOCKS:%=build/gds/%.gds) $(BLOCKS:%=build/extracted/%.spice)
 
 # The model's plots take tt's block parameters and the sndr row from the
 # last signoff run of signoff/skycid.toml.
