@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlists test
 
 # Drawn blocks
-BLOCKS := int1
+BLOCKS := int1 bias
 
 gds: $(BLOCKS:%=build/gds/%.gds)
 

@@ -15,19 +15,17 @@ xl1b ld1b ld1b vddb vddb sky130_fd_pr__pfet_01v8_lvt w=22.5 l=3 ad=6.53 as=6.53 
 xl2b ib2b ib2b vddb vddb sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 
 .control
-save i(vm1a) i(vm1b) @m.xba.xms1.msky130_fd_pr__pfet_01v8[id] @m.xbb.xms1.msky130_fd_pr__pfet_01v8[id]
+save i(vm1a) i(vm1b) v(xba.st) v(xbb.st)
 tran 20n 105u uic
 meas tran ramp1_iref find i(vm1a) at=6u
 meas tran ramp100_iref find i(vm1b) at=105u
-meas tran ramp1_leg find @m.xba.xms1.msky130_fd_pr__pfet_01v8[id] at=6u
-meas tran ramp100_leg find @m.xbb.xms1.msky130_fd_pr__pfet_01v8[id] at=105u
+meas tran ramp1_st find v(xba.st) at=6u
+meas tran ramp100_st find v(xbb.st) at=105u
 let iref_a = 1e6 * ramp1_iref
 let iref_b = 1e6 * ramp100_iref
-let leg_a = 1e6 * ramp1_leg
-let leg_b = 1e6 * ramp100_leg
 echo "iref_ua = $&iref_a"
 echo "iref_ua = $&iref_b"
-echo "startup_leg_ua = $&leg_a"
-echo "startup_leg_ua = $&leg_b"
+echo "startup_node_v = $&ramp1_st"
+echo "startup_node_v = $&ramp100_st"
 .endc
 .end

@@ -38,12 +38,14 @@ xdut vinp vinn clk rst 0 vrefp vrefn vcm bs vdd 0 skycid
 * by more than 0.001 FS, nor the power by more than 0.2 %.
 option klu
 option bypass=1
+* The window's last rising edge is at 7.349 us (rsti falls on the falling
+* edge at 293 ns, then 16 + 128 clocks), so each run stops 11 ns after it.
 save v(bs) v(xdut.rsti) v(clk) v(vrefp) v(vrefn) i(vdd) i(vrefp) i(vrefn) i(vcm)
-tran 0.5n 7.6u 0 2n
+tran 0.5n 7.36u 0 2n
 wrdata dc_pos.dat v(bs) v(xdut.rsti) i(vdd) i(vrefp) i(vrefn) i(vcm) v(vrefp) v(vrefn)
 alter vinp dc = vlow
 alter vinn dc = vhigh
-tran 0.5n 7.6u 0 2n
+tran 0.5n 7.36u 0 2n
 wrdata dc_neg.dat v(bs) v(xdut.rsti) i(vdd) i(vrefp) i(vrefn) i(vcm) v(vrefp) v(vrefn)
 .endc
 .end

@@ -13,11 +13,20 @@ from skycid.measure import MeasureError  # noqa: E402
 
 # Cs2, Cd2 and Ci2 are built of 6.92 um square units
 MIM_UNIT_SIDE = 6.92
+# Cd2 is one unit a side, Cs2 two
+CD2_OVER_CS2 = 0.5
 
 
 def cpu_seconds():
     return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
                for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+
+
+def stage2_ratio(measured, environment):
+    """gain2_dac / gain2_in against its value from the capacitor ratio and
+    the references: Cd2 (vrefp - vrefn) / Cs2."""
+    span = float(environment["SIGNOFF_VREFP"]) - float(environment["SIGNOFF_VREFN"])
+    return measured["gain2_dac"] / measured["gain2_in"] / (CD2_OVER_CS2 * span)
 
 
 def main():
@@ -36,6 +45,9 @@ def main():
     for name in blocks.NOISE_BANDS:
         print(f"{name}_uv = {1e6 * measured[name]:.4g}")
     print(f"noise_fit_error = {measured['noise_fit_error']:.3g}")
+    print(f"leak2_fit = {measured['leak2_fit']:.6g}")
+    print(f"decay_offset2 = {measured['decay_offset2']:.6g}")
+    print(f"stage2_ratio = {stage2_ratio(measured, os.environ):.5f}")
     print(f"theta = {p.theta:.4f}")
     print(f"width = {p.width:.4f}")
     runs = cpu_seconds()

@@ -379,3 +379,9 @@ def to_rail(cell, columns, y):
     """Run met1 columns up or down to a rail edge at y."""
     for column in columns:
         wire(cell, "m1", column.left, y, column.right, column.bottom + 0.01 if y < column.bottom else column.top - 0.01)
+
+
+def widen_li(cell, device, y):
+    """Run each one-contact column's li on to y, away from the strap, above li's least area."""
+    for column in device["source"] + device["drain"]:
+        wire(cell, "li", column.left + 0.045, min(y, column.bottom), column.right - 0.045, max(y, column.top))

@@ -5,7 +5,8 @@ import os
 import klayout.db as db
 
 from devices import (
-    array, bar, drop, label, middle, mim, mos, pad, rect, resistor, ring, riser, tap, to_rail, um, via, wire,
+    array, bar, drop, label, middle, mim, mos, pad, rect, resistor, ring, riser, tap, to_rail, um, via, widen_li,
+    wire,
 )
 
 # Floorplan (um): the P half (x1, outp) lies left of x = 0 and is mirrored to make the N half. From the top:
@@ -397,12 +398,6 @@ PD_NMOS_Y = 196.9
 PDB_Y = 197.35
 PD_Y = 195.8
 PD_TAP_Y = 198.0
-
-
-def widen_li(cell, device, y):
-    """Run each one-contact column's li on to y, away from the strap, above li's least area."""
-    for column in device["source"] + device["drain"]:
-        wire(cell, "li", column.left + 0.045, min(y, column.bottom), column.right - 0.045, max(y, column.top))
 
 
 def pd_pull_up(cell, riser_x, mirror=False):

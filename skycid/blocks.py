@@ -420,21 +420,60 @@ def stage2_samples(time, trace, plan, vdd):
     return v1, v2, y
 
 
-def stage2_fit(v1, v2, y, rows):
+def stage2_fit(v1, v2, y, rows, leak=None):
     """Least squares of v2[k] = (1 - leak2) v2[k-1] + gain2_in v1[k]
-    - gain2_dac y[k] + offset2 over the edges `rows`."""
+    - gain2_dac y[k] + offset2 over the edges `rows`, with leak2 fitted too
+    unless it is given."""
     rows = np.asarray(rows)
     if rows.size < 8 or rows.min() < 1:
         raise MeasureError("too few clocks to fit stage 2")
-    basis = np.column_stack([v2[rows - 1], v1[rows], -y[rows], np.ones(rows.size)])
-    solution, *_ = np.linalg.lstsq(basis, v2[rows], rcond=None)
-    residual = v2[rows] - basis @ solution
+    columns = [v1[rows], -y[rows], np.ones(rows.size)]
+    target = v2[rows].copy()
+    if leak is None:
+        columns.insert(0, v2[rows - 1])
+    else:
+        target -= (1 - leak) * v2[rows - 1]
+    basis = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(basis, target, rcond=None)
+    residual = target - basis @ solution
     rms = float(np.sqrt(np.mean(residual ** 2)))
     if rms > 2e-3:
         raise MeasureError(f"stage-2 fit leaves {rms * 1e3:.2f} mV rms")
-    keep, gain_in, gain_dac, offset = (float(x) for x in solution)
+    solution = [float(x) for x in solution]
+    keep = solution.pop(0) if leak is None else 1 - leak
+    gain_in, gain_dac, offset = solution
     return {"leak2": 1 - keep, "gain2_in": gain_in, "gain2_dac": gain_dac, "offset2": offset,
             "residual2": rms}
+
+
+def decay_plan(settle=4, clocks=64, preset=0.4):
+    """int2 reset, one clock of v1 = preset, which leaves v2 near 0.2 V, then
+    `clocks` clocks of v1 = 0. The decisions stay at -1 for the deck's
+    sources, but the decay run has no DAC."""
+    v1 = np.array([0.0] * settle + [preset] + [0.0] * clocks)
+    reset = np.zeros(v1.size, dtype=bool)
+    reset[:settle] = True
+    return Stage2Plan(v1=v1, y=np.full(v1.size, -1.0), reset=reset,
+                      fit=range(settle + 1, v1.size), up=range(0), down=range(0))
+
+
+def decay_fit(v2, rows):
+    """Leak per clock from successive samples of a free decay: the least
+    squares of v2[k] = (1 - leak2) v2[k-1] + offset over the edges `rows`.
+    The offset takes the charge that the switches inject each clock."""
+    rows = np.asarray(rows)
+    if rows.size < 16 or rows.min() < 1:
+        raise MeasureError("too few clocks to fit the decay")
+    before, after = v2[rows - 1], v2[rows]
+    if abs(before[0]) < 0.05:
+        raise MeasureError("the decay starts too close to zero")
+    basis = np.column_stack([before, np.ones(rows.size)])
+    (keep, offset), *_ = np.linalg.lstsq(basis, after, rcond=None)
+    rms = float(np.sqrt(np.mean((after - basis @ (keep, offset)) ** 2)))
+    if rms > 0.5e-3:
+        raise MeasureError(f"the decay fit leaves {rms * 1e3:.2f} mV rms")
+    return {"leak2": float(1 - keep), "decay_offset2": float(offset), "decay_start": float(before[0]),
+            "decay_residual2": rms}
 
 
 def step_half_point(v1, v2, y, rows, fitted, sign):
@@ -457,11 +496,16 @@ def step_half_point(v1, v2, y, rows, fitted, sign):
     return float(middle[k - 1] + part * (middle[k] - middle[k - 1]))
 
 
-def stage2(time, trace, plan, vdd):
+def decay(time, trace, plan, vdd):
+    _, v2, _ = stage2_samples(time, trace, plan, vdd)
+    return decay_fit(v2, list(plan.fit))
+
+
+def stage2(time, trace, plan, vdd, leak=None):
     v1, v2, y = stage2_samples(time, trace, plan, vdd)
     if not np.array_equal(y, plan.y):
         raise MeasureError("decisions in p2 differ from the plan")
-    result = stage2_fit(v1, v2, y, list(plan.fit))
+    result = stage2_fit(v1, v2, y, list(plan.fit), leak)
     upper = step_half_point(v1, v2, y, list(plan.up), result, 1)
     lower = step_half_point(v1, v2, y, list(plan.down), result, -1)
     result["v2_range"] = min(abs(upper), abs(lower))
@@ -640,11 +684,21 @@ def measure(folder, report=None):
     scale, trace = read_trace(run.folder / "ota1_range.dat", ("vd", "v1"))
     result.update(ota1_range(scale, trace["vd"], trace["v1"]))
 
+    # The leak comes from a free decay, since in the clocked run it is one of
+    # four fitted terms and resolved only to about 0.1 % a clock.
+    plan = decay_plan()
+    run = simulate("decay", stage2_deck_values(plan))
+    scale, trace = read_trace(run.folder / "decay.dat", ("v1", "v2", "p1e", "p2e", "dec"))
+    decayed = decay(scale, trace, plan, vdd)
+    result.update(decayed)
+
     plan = stage2_plan()
     run = simulate("stage2", stage2_deck_values(plan))
     scale, trace = read_trace(run.folder / "stage2.dat", ("v1", "v2", "p1e", "p2e", "dec"))
-    fitted = stage2(scale, trace, plan, vdd)
-    result.update({k: fitted[k] for k in ("leak2", "gain2_in", "gain2_dac", "v2_range")})
+    fitted = stage2(scale, trace, plan, vdd, leak=decayed["leak2"])
+    free = stage2_fit(*stage2_samples(scale, trace, plan, vdd), list(plan.fit))
+    result.update({k: fitted[k] for k in ("gain2_in", "gain2_dac", "v2_range")})
+    result["leak2_fit"] = free["leak2"]
 
     # An odd count keeps every decision off exactly zero, where a symmetric
     # comparator decides by its history.

@@ -3,25 +3,28 @@
 .subckt bias ib1 ib2 pd vdd vss
 
 * core mirror
-XM3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1  $ lvt for headroom at slow_cold
-XM4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1  $ matched to XM3
+XM3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=1.45 as=1.81 pd=5.58 ps=9.77 nf=4  $ lvt for headroom at slow_cold
+XM4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=1.45 as=1.81 pd=5.58 ps=9.77 nf=4  $ matched to XM3
 
 * beta multiplier
-XM1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=7.98 as=7.98 pd=55.58 ps=55.58 nf=1  $ same current density as the OTA1 pair
-XM2A vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=7.98 as=7.98 pd=55.58 ps=55.58 nf=1  $ K = 4 units
-XM2B vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=7.98 as=7.98 pd=55.58 ps=55.58 nf=1  $ K = 4 units
-XM2C vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=7.98 as=7.98 pd=55.58 ps=55.58 nf=1  $ K = 4 units
-XM2D vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=7.98 as=7.98 pd=55.58 ps=55.58 nf=1  $ K = 4 units
-XRS rs vss vss sky130_fd_pr__res_high_po w=2.85 l=57.5  $ 6.69 kohm, 10 uA at tt, a width Magic extracts
+XM1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=3.99 as=7.98 pd=28.08 ps=56.16 nf=2  $ same current density as the OTA1 pair
+XM2A vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=3.99 as=7.98 pd=28.08 ps=56.16 nf=2  $ K = 4 units
+XM2B vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=3.99 as=7.98 pd=28.08 ps=56.16 nf=2  $ K = 4 units
+XM2C vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=3.99 as=7.98 pd=28.08 ps=56.16 nf=2  $ K = 4 units
+XM2D vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=3.99 as=7.98 pd=28.08 ps=56.16 nf=2  $ K = 4 units
+XRSA rs rs1 vss sky130_fd_pr__res_high_po w=2.85 l=13.41  $ 6.69 kohm in four, 10 uA at tt, a width Magic extracts; each segment brings its own contact heads, so l is under 57.5/4
+XRSB rs1 rs2 vss sky130_fd_pr__res_high_po w=2.85 l=13.41
+XRSC rs2 rs3 vss sky130_fd_pr__res_high_po w=2.85 l=13.41
+XRSD rs3 vss vss sky130_fd_pr__res_high_po w=2.85 l=13.41
 
 * start-up
 XMS1 st pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1  $ weak pull-up, sub-uA leg
-XMS2 st vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=7.98 as=7.98 pd=55.58 ps=55.58 nf=1  $ copy of XM1, beats XMS1 once running
+XMS2 st vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=3.99 as=7.98 pd=28.08 ps=56.16 nf=2  $ copy of XM1, beats XMS1 once running
 XMS3 vbp st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1  $ kicks vbp low while st is high
 
 * outputs
-XMO1 ib1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=7.98 as=7.98 pd=55.58 ps=55.58 nf=1  $ 1:1 with XM1
-XMO2 ib2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=7.98 as=7.98 pd=55.58 ps=55.58 nf=1  $ 1:1 with XM1
+XMO1 ib1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=3.99 as=7.98 pd=28.08 ps=56.16 nf=2  $ 1:1 with XM1
+XMO2 ib2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=1.5 ad=3.99 as=7.98 pd=28.08 ps=56.16 nf=2  $ 1:1 with XM1
 
 * power-down
 * XMS1's gate on pd cuts the start-up leg. st is then held low, or XMS3

@@ -242,6 +242,55 @@ def test_stage2_refuses_decisions_that_differ_from_the_plan():
         blocks.stage2(time, trace, plan, VDD)
 
 
+def decay_levels(plan, leak, offset=0.0):
+    v2 = np.zeros(len(plan.v1))
+    for k in range(1, len(plan.v1)):
+        if not plan.reset[k]:
+            v2[k] = (1 - leak) * v2[k - 1] + GAIN_IN * plan.v1[k] + offset
+    return v2
+
+
+@pytest.mark.parametrize("leak", [0.003, -0.002])
+def test_decay_fit_recovers_a_known_leak_and_its_sign(leak):
+    plan = blocks.decay_plan()
+    v2 = decay_levels(plan, leak, offset=2e-4)
+    result = blocks.decay_fit(v2, list(plan.fit))
+    assert result["leak2"] == pytest.approx(leak, abs=1e-9)
+    assert result["decay_offset2"] == pytest.approx(2e-4, rel=1e-6)
+    assert result["decay_start"] == pytest.approx(0.4 * GAIN_IN + 2e-4, rel=1e-9)
+
+
+def test_decay_from_waveforms():
+    plan = blocks.decay_plan()
+    time, trace = stage2_trace(plan, decay_levels(plan, 0.003))
+    assert blocks.decay(time, trace, plan, VDD)["leak2"] == pytest.approx(0.003, abs=1e-6)
+
+
+def test_decay_refuses_a_stage_that_was_never_preset():
+    plan = blocks.decay_plan()
+    with pytest.raises(MeasureError):
+        blocks.decay_fit(np.zeros(len(plan.v1)), list(plan.fit))
+
+
+def test_decay_refuses_a_record_that_does_not_decay():
+    plan = blocks.decay_plan()
+    v2 = decay_levels(plan, 0.003)
+    v2[plan.fit[10]] += 0.05
+    with pytest.raises(MeasureError):
+        blocks.decay_fit(v2, list(plan.fit))
+
+
+def test_stage2_fit_with_a_given_leak():
+    plan = blocks.stage2_plan()
+    v2 = stage2_levels(plan)
+    result = blocks.stage2_fit(plan.v1, v2, plan.y, list(plan.fit), leak=LEAK)
+    assert result["gain2_in"] == pytest.approx(GAIN_IN, rel=1e-9)
+    assert result["gain2_dac"] == pytest.approx(GAIN_DAC, rel=1e-9)
+    # a leak far from the record's own shows in the residual
+    with pytest.raises(MeasureError):
+        blocks.stage2_fit(plan.v1, v2, plan.y, list(plan.fit), leak=LEAK + 0.05)
+
+
 # Comparator
 
 def comparator_run(plan, offset, hysteresis):

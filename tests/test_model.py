@@ -224,3 +224,14 @@ def test_sensitivity_steps_one_unit_in_the_last_printed_digit():
     assert sensitivity.last_digit("0") is None
     with pytest.raises(ArithmeticError):
         sensitivity.last_digit("1.2.3")
+
+
+def test_stage2_ratio_of_the_capacitor_ratio():
+    bench = load("model_bench", "benches/model.py")
+    references = {"SIGNOFF_VREFP": "1.3", "SIGNOFF_VREFN": "0.5"}
+    # Cd2 = Cs2 / 2 and 0.8 V between the references give gain2_dac = 0.4 V gain2_in
+    assert bench.stage2_ratio({"gain2_in": 0.5, "gain2_dac": 0.2}, references) == pytest.approx(1.0)
+    assert bench.stage2_ratio({"gain2_in": 0.5, "gain2_dac": 0.1}, references) == pytest.approx(0.5)
+    assert bench.stage2_ratio({"gain2_in": 0.25, "gain2_dac": 0.2}, references) == pytest.approx(2.0)
+    with pytest.raises(KeyError):
+        bench.stage2_ratio({"gain2_in": 0.5, "gain2_dac": 0.2}, {"SIGNOFF_VREFP": "1.3"})
