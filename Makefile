@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlists test
 
 # Drawn blocks
-BLOCKS := int1 bias
+BLOCKS := int1 bias capdac
 
 gds: $(BLOCKS:%=build/gds/%.gds)
 
@@ -107,3 +107,11 @@ clean:
 .PHONY: model-sensitivity
 model-sensitivity: $(MODEL_PARAMETERS)
 	$(PYTHON) extra/model_sensitivity.py $(MODEL_PARAMETERS)
+
+# The model's peak SNDR with one block parameter changed at a time, at the
+# three corners of the last signoff run (outside CI)
+.PHONY: peak-sndr-attempts
+CORNER_PARAMETERS = $(SIGNOFF_OUT)/spec/model/$(1)/parameters.txt
+peak-sndr-attempts: $(MODEL_PARAMETERS)
+	$(PYTHON) extra/peak_sndr_attempts.py tt=27:$(call CORNER_PARAMETERS,tt) \
+		slow_cold=-40:$(call CORNER_PARAMETERS,slow_cold) fast_hot=85:$(call CORNER_PARAMETERS,fast_hot)
