@@ -1129,3 +1129,145 @@ Peak SNDR with 8 seeds
    0.48 and 0.43 dB at tt, slow_cold and fast_hot for R = 64 (0.21 to
    1.04 dB over the other ratios).
 
+
+Stage 2 and the bias drawn
+--------------------------
+
+The device shapes that ``layout/int1.py`` drew (MOS with fingers, dummies
+and contacts, res_high_po segments, MIM units, taps, rings, vias, labels
+and the wiring helpers) moved to ``layout/devices.py``, which every block
+script imports. ``tests/test_layout.py`` draws int1 with the script as it
+stood before the move (commit 937a382, read from git) and with today's,
+and XORs the two GDS files layer by layer in KLayout: no shape and no
+label differs.
+
+``extra/magic.toml`` lists every drawn block for Magic's extraction, and
+``make netlists`` extracts and merges each block in the Makefile's
+``BLOCKS`` list. Every bench of ``signoff/skycid.toml`` simulates the
+merged extractions of int1, int2, capdac and bias. The rzdac, comparator
+and clock generator are still schematics.
+
+Bias
+   ``layout/bias.py`` draws the eight 27.5/1.5 um NMOS (XMO1, XMS2, XM2A,
+   XM2B, XM1, XM2C, XM2D, XMO2) in one row in a p-tap ring, each as an
+   island of two fingers at one spacing, so that XM1 in the middle sees the
+   same neighbours as the XM2 units. XRS stands beside them as four 2.85 um
+   segments with a shorted dummy at each end, the small switches above, and
+   in an n-tap ring XMS1, XM3 and XM4 (ABBA, four fingers each) and the pd
+   inverter's PMOS. 60.75 by 32.5 um. The start-up node st is labelled.
+
+   Four segments of 57.5/4 um read 6967 ohm against 6539 ohm for the one
+   resistor of the schematic, 6.5 % high, since each segment brings its own
+   contact heads (about 115 ohm at 2.85 um). The segments are 13.41 um
+   long, 6537 ohm at 27 C, and the schematic's XRS became XRSA to XRSD of
+   the same length. The schematic's iref moved by +0.35 % at -40 C and
+   +0.75 % at 85 C (tt), from the heads' temperature coefficient.
+
+   The first floorplan put XMDI's gate stub on XRSB's upper met1 head,
+   which would have shorted pd to the resistor. The switch row and the pd
+   line were raised above the heads before the first build.
+
+   bias_startup read XMS1's current through a device probe, which an
+   extraction renumbers away. It now prints the start-up node
+   (``startup_node_v``). XMS1's current, read once with the old probe on
+   the schematic (``signoff sim signoff/skycid.toml bias_startup --corner
+   tt``, then slow_cold and fast_hot, ``--schematic``), was 0.578 / 0.532,
+   0.314 / 0.300 and 0.964 / 0.850 uA at -40 / 85 C, the same after either
+   ramp. On the drawn bias st sits at 1.7 to 3.9 mV once the core runs, and
+   iref at 6.83 to 14.05 uA (``signoff sim signoff/skycid.toml
+   bias_startup --corner tt,slow_cold,fast_hot``).
+
+   The start-up fault now ties XMS3's gate to its source in the layout too.
+   On the drawn bias it fails bias_startup at -40 C only (1.5 nA at tt
+   after the 1 us ramp, 0.05 and 0.1 nA at slow_cold); at 85 C and at
+   fast_hot the core starts on leakage alone.
+
+Capacitive DAC
+   ``layout/capdac.py`` draws the s2p half left of the axis and mirrors it.
+   Cd2 sits on the bottom edge as dummy, Cd2p, Cd2n, dummy: four 6.92 um
+   units of the same orientation as int2's array, at an 8.52 um pitch, so
+   that the macro can abut them to it. The dummies have both plates on vss;
+   Magic extracts them as vss-to-vss units and netgen drops them as
+   shorted. A p-tap ring holds the NMOS row, an n-tap ring the PMOS row,
+   and met3 risers between paired switches carry bp, vcm, tp, s2p and the
+   gates. 35.4 by 38.0 um.
+
+   The first DRC run flagged the top plate's via3 landing 0.33 um above the
+   unit's bottom plate (capm.2b_a, capm.11); it moved to 1.48 um above the
+   unit. Implant and lvtn windows of neighbouring devices stood closer than
+   their spacing, so each pair or row now has one window. The bp riser
+   started at a fixed height, which a smaller unit would have left
+   floating; it now starts from the drawn plate, so the half-size fault
+   still matches its schematic.
+
+   The row on the capdac alone (``benches/capdac_alone.py``) steps dec
+   between 0 and 1 with ideal phases and holds s2p and s2n at vcm through
+   ideal sources. The charge of a DAC step is the difference between the
+   charges that p2 delivers for the two decisions, so a steady injection
+   offset (0.6 fC at tt, 0.9 fC at slow_cold) cancels. Cd2 is the MIM unit
+   that the p2 switch reaches, valued by a kit unit of the same size
+   stepped in the same deck, plus every capacitor that Magic puts between
+   its two plates (4.51 fF). Taken one decision at a time against Cd2 times
+   0.4 V, the charges read 1.019 and 0.991 at tt and about 1.022 and 0.984
+   at slow_cold, which is the offset, not Cd2.
+
+Stage-2 leak from a free decay
+   The model took stage 2's leak from the 20-clock least-squares fit of
+   the clocked stage-2 run, in which the leak is one of four terms and is
+   resolved only to about 0.1 % a clock. It read negative (-0.0014 to
+   -0.0019 a clock at tt), as if v2 grew by itself. The model bench now
+   runs a decay of its own (``benches/model/decay.sp``): int2 reset, one
+   clock of v1 = 0.4 V, which leaves v2 near 0.2 V, then 64 clocks of
+   v1 = 0. The leak is the least squares of v2[k] = (1 - leak2) v2[k - 1] +
+   offset over those clocks. The clocked fit keeps gain2_in and gain2_dac,
+   with the leak fixed at the decay's value, and prints its own free leak
+   as ``leak2_fit``.
+
+   The first decay deck kept the comparator on o2 as the clocked run has
+   it. With v2 of one sign the comparator decided the same way every clock,
+   and its kickback added a steady 0.18 mV a clock to v2, which the fit
+   could barely tell from the leak (it gave leak2 = +0.0051 with a 1.25 mV
+   offset). Without the comparator the decay is clean: at tt the offset is
+   3 uV a clock and the fit's residual 0.4 uV rms (10 uV at slow_cold,
+   0.9 uV at fast_hot). The run takes 21 s of CPU a corner.
+
+   Model bench on the schematic int2 (``signoff sim signoff/skycid.toml
+   model --corner tt``, then slow_cold and fast_hot, int1 and bias
+   extracted):
+
+   =========  ========  =========  ============  ========  =========
+   Corner     leak2     leak2_fit  stage2_ratio  sndr_db   peak dB
+   =========  ========  =========  ============  ========  =========
+   tt         +0.00186  -0.00144   0.9985        67.96     69.02
+   slow_cold  +0.00181  -0.00070   1.0016        66.84     68.26
+   fast_hot   +0.00170  -0.00044   0.9904        68.10     68.10
+   =========  ========  =========  ============  ========  =========
+
+   The leak is positive at every corner, about 0.18 % a clock, which is
+   what OTA2's gain of about 50 dB gives with the summing node's
+   capacitance. With it the model's peak SNDR rose by 0.2 to 0.35 dB at
+   the extreme corners against the fitted negative leak.
+
+Peak SNDR, three attempts with the model alone
+   The stretch row peak_sndr (68 dB) read 67.9 dB at slow_cold and
+   fast_hot with the fitted leak. Three changes were tried with the model
+   alone on the parameters of the runs above (``make peak-sndr-attempts``,
+   ``extra/peak_sndr_attempts.py``, levels -9 to -2 dBFS, mean of 8 seeds):
+
+   ============================  ============  ============  ============
+   Attempt                       tt            slow_cold     fast_hot
+   ============================  ============  ============  ============
+   as measured                   69.02 +-0.32  68.25 +-0.44  68.10 +-0.44
+   Cd2 +10 % (ratio x0.91)       68.68 +-0.35  67.93 +-0.43  69.16 +-0.44
+   Cd2 -10 % (ratio x1.11)       69.15 +-0.60  68.63 +-0.45  67.70 +-0.55
+   no comparator hysteresis      69.02 +-0.32  68.25 +-0.32  68.10 +-0.44
+   OTA2 gain x10 (leak / 10)     69.16 +-0.26  68.39 +-0.36  68.08 +-0.36
+   ============================  ============  ============  ============
+
+   The ratio a2 b1 / b2 trades one extreme corner against the other, since
+   the RC spread already takes it to 0.36 at slow_cold and 0.57 at
+   fast_hot, so the nominal stays. The comparator's hysteresis is zero
+   within the ramp's resolution at these corners, so removing it changes
+   nothing. Ten times OTA2's gain gains 0.1 dB at most. None of the three
+   is taken. With the measured leak the row is met at every corner, by
+   0.1 dB at fast_hot, inside one seed's spread.

@@ -6,7 +6,8 @@ cases through it (headroom, range, stability and start-up at the worst
 corner, the logic's sequences, CPU time). A second reading added R13 and
 R14, and a third, of the crossings, the layout of int1, the model and the
 decimator, added R15 to R19. A fourth, of the power-down and OSR modes,
-the seeded model figures and the CPU of CI, added R20 to R24. The table
+the seeded model figures and the CPU of CI, added R20 to R24, and a fifth,
+of the plan to draw every block, added R25 to R29. The table
 keeps each finding with its failing case, how the design answers it, and
 the run or test that shows the answer. Where that run is not built yet,
 the row says so and the item stands in ``signoff/pending``.
@@ -96,7 +97,11 @@ the row says so and the item stands in ``signoff/pending``.
      - bias_startup's bar of 2 uA passes even if the start-up leg stays on.
      - minor
      - None in the limits. The bench also prints the start-up leg current.
-     - bias_startup prints ``startup_leg_ua``. The design notes record it.
+     - bias_startup prints ``startup_node_v``, the start-up node st, which
+       sits at 1.7 to 3.9 mV once the core runs (XMS3 off) on the drawn
+       bias. XMS1's current, 0.30 to 0.96 uA on the schematic, is recorded
+       in the design notes, since an extraction renumbers the devices that a
+       probe would name.
    * - R11
      - No bench covers overload and recovery.
      - minor
@@ -214,9 +219,12 @@ the row says so and the item stands in ``signoff/pending``.
        changes ``spice/BLOCK.spice`` and ``layout/BLOCK.py`` the same way,
        built with ``make gds``, so LVS still matches and the named row
        fails.
-     - Not built yet: every block but int1 is still a schematic, so each
-       fault still sits in a schematic that the benches simulate (the fault
-       list of ``signoff run``). Applies when the next block is drawn.
+     - ``startup_gate_on_vss.patch`` and ``cd2_half_size.patch`` now
+       change both files of the drawn bias and capdac and are built with
+       ``make netlists`` (R25). The fault list of ``signoff run
+       signoff/skycid.toml`` shows both caught. The power-down fault stays
+       in the comparator, which is still a schematic, and moves with it
+       when the timing path is drawn.
    * - R23
      - A single white input density understates the noise in narrow bands,
        since flicker falls slowly with the band (about 28 uV in 80 kHz and
@@ -237,3 +245,63 @@ the row says so and the item stands in ``signoff/pending``.
        comparator's StrongARM and flip-flop clock inputs, the clock
        generator's input buffer).
      - pd_current_typical and pd_current with the clock running.
+   * - R25
+     - A circuit fault rebuilt with ``make gds`` never reaches the
+       simulation once its block is simulated from a merged extraction.
+       The fault's copy keeps the old ``build/merged/BLOCK.spice``, signoff
+       finds that it no longer matches the patched schematic, and voids the
+       run, which is no catch.
+     - serious
+     - Circuit faults take ``build = "make netlists"`` (every drawn block's
+       GDS, Magic's extraction and the finger merge). Layout slips that only
+       LVS must catch keep ``make gds``.
+     - The fault list of ``signoff run signoff/skycid.toml``: the start-up
+       and Cd2 faults, each in a drawn block, fail bias_startup and
+       sndr_typical. Each block's configuration catches its layout slip by
+       LVS.
+   * - R26
+     - bias_startup read XMS1's current through a device probe, which finds
+       no vector in an extraction, so every run of the drawn bias would be
+       void.
+     - serious
+     - Benches probe nets. bias_startup prints the start-up node st,
+       labelled in ``layout/bias.py``. XMS1's current was recorded once on
+       the schematic.
+     - bias_startup on the drawn bias at every corner and both
+       temperatures, in ``signoff/skycid.toml`` and ``signoff/bias.toml``.
+   * - R27
+     - A capdac row held against a schematic 100 fF unit reads about 1.04
+       on a correct layout, since Magic counts a unit's fringe twice. An
+       rzdac row on the pulse width passes a resistor of the wrong length.
+       Neither sees the stage-2 ratios that shape the noise.
+     - serious
+     - The capdac row divides the charge per DAC step by (vrefp - vrefn)
+       times Cd2 as extracted, read from the netlist that signoff
+       simulates. The project row stage2_ratio holds gain2_dac / gain2_in
+       within 2 % of Cd2 (vrefp - vrefn) / Cs2 at every corner. The rzdac
+       row is the DAC's on-current against a bench-side kit unit.
+     - capdac_charge in ``signoff/capdac.toml`` and stage2_ratio in
+       ``signoff/skycid.toml``. The rzdac row comes with the drawn timing
+       path, the next step.
+   * - R28
+     - A clock-generator row on p1e to p2 measures the outermost edges,
+       while the gaps that keep switches from shorting a node are shorter.
+       No CI corner is fast at -40 C, where the rzw-after-db margin is
+       thinnest.
+     - serious
+     - The clockgen row is the smallest of the four node-sharing gaps with
+       int2's and the capdac's gate loads as stand-ins. The comparator's
+       and the clock generator's rows run at -40 and 85 C.
+     - Not built yet: both blocks are drawn in the next step, with these
+       rows in their own configurations.
+   * - R29
+     - Step 4 printed 125 to 143 CPU-minutes on the slower machines
+       against 150, so a small growth of dc spends the room.
+     - serious
+     - dc's transients end 11 ns after the window's last edge (7.36 us in
+       place of 7.6 us). The new block rows are short (seconds a corner)
+       and run at the corners' own temperatures where a locked row already
+       covers both. dc's CPU is timed before and after the extractions.
+     - The CPU line of ``.ci/run`` on a clean clone, and dc's CPU per run
+       before and after the three extractions, in the README and the
+       design notes.
