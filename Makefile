@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlists test
 
 # Drawn blocks
-BLOCKS := int1 bias capdac
+BLOCKS := int1 bias capdac int2
 
 gds: $(BLOCKS:%=build/gds/%.gds)
 

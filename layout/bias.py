@@ -1,10 +1,10 @@
 # Layout of the bias generator, drawn with klayout.db
 
-import os
-
 import klayout.db as db
 
-from devices import bar, drop, label, middle, mos, pad, resistor, ring, riser, to_rail, via, widen_li, wire
+from devices import (
+    bar, drop, middle, middle_y, mos, pad, resistor, ring, riser, to_rail, via, widen_li, wire, write_cell,
+)
 
 # Floorplan (um): a p-tap ring holds the NMOS row (XMO1, XMS2, XM2A, XM2B, XM1, XM2C, XM2D, XMO2) beside the XRS
 # row, and above them the small NMOS switches, each at the riser of the net it drives. The n-tap ring above holds
@@ -34,9 +34,6 @@ X_VBN = 31.5
 X_PD = 33.5
 X_PDB = 47.5
 
-
-def middle_y(shape):
-    return round(shape.center().y * 200) / 200
 
 
 def gate_stub(cell, device, y):
@@ -202,11 +199,7 @@ def main():
         "vss": ("m1", db.DBox(20.0, 0.0, 30.0, 0.5)),
         "st": ("m2", st),
     }
-    for name, (layer, shape) in ports.items():
-        label(top, layer, shape, name)
-
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/bias.gds")
+    write_cell(top, ports)
 
 
 if __name__ == "__main__":

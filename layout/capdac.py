@@ -1,10 +1,8 @@
 # Layout of the stage-2 capacitive DAC, drawn with klayout.db
 
-import os
-
 import klayout.db as db
 
-from devices import bar, drop, label, middle, mim, mos, rect, ring, riser, to_rail, via, wire
+from devices import bar, drop, middle, mim, mirrored, mos, rect, ring, riser, to_rail, via, wire, write_cell
 
 # Floorplan (um): the s2p half lies left of x = 0 and is mirrored to make the s2n half. From the bottom: the Cd2
 # row with a dummy unit at each end, the NMOS ring (gate logic at the outer end, switches beside the axis, gate
@@ -193,10 +191,7 @@ def main():
     top = layout.create_cell("capdac")
 
     # The s2p half is drawn once, placed as is and mirrored about x = 0, then flattened.
-    half = layout.create_cell("half")
-    half_side(half)
-    for orientation in (db.Trans.R0, db.Trans.M90):
-        top.insert(db.CellInstArray(half.cell_index(), db.Trans(orientation, 0, 0)))
+    mirrored(top, half_side)
     ring(top, "p", NMOS_RING, 0.5)
     ring(top, "n", PMOS_RING, 0.5)
     top.flatten(True)
@@ -220,11 +215,7 @@ def main():
         "vdd": ("m1", db.DBox(-5.0, VDD_EDGE - 0.5, 5.0, VDD_EDGE)),
         "vss": ("m1", db.DBox(-5.0, VSS_EDGE, 5.0, VSS_EDGE + 0.5)),
     }
-    for name, (layer, shape) in ports.items():
-        label(top, layer, shape, name)
-
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/capdac.gds")
+    write_cell(top, ports)
 
 
 if __name__ == "__main__":

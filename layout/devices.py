@@ -375,6 +375,10 @@ def middle(shape):
     return grid(shape.center().x)
 
 
+def middle_y(shape):
+    return grid(shape.center().y)
+
+
 def to_rail(cell, columns, y):
     """Run met1 columns up or down to a rail edge at y."""
     for column in columns:
@@ -385,3 +389,21 @@ def widen_li(cell, device, y):
     """Run each one-contact column's li on to y, away from the strap, above li's least area."""
     for column in device["source"] + device["drain"]:
         wire(cell, "li", column.left + 0.045, min(y, column.bottom), column.right - 0.045, max(y, column.top))
+
+
+# Cells
+
+def mirrored(top, draw):
+    """Draw one half into a cell of its own with draw(cell), and place it in top as is and mirrored about x = 0."""
+    half = top.layout().create_cell("half")
+    draw(half)
+    for orientation in (db.Trans.R0, db.Trans.M90):
+        top.insert(db.CellInstArray(half.cell_index(), db.Trans(orientation, 0, 0)))
+
+
+def write_cell(top, ports):
+    """Label the ports (name: (layer, um box)) and write build/gds/NAME.gds."""
+    for name, (layer, shape) in ports.items():
+        label(top, layer, shape, name)
+    os.makedirs("build/gds", exist_ok=True)
+    top.layout().write(f"build/gds/{top.name}.gds")

@@ -1,12 +1,10 @@
 # Layout of the first integrator, drawn with klayout.db
 
-import os
-
 import klayout.db as db
 
 from devices import (
-    array, bar, drop, label, middle, mim, mos, pad, rect, resistor, ring, riser, tap, to_rail, um, via, widen_li,
-    wire,
+    bar, drop, middle, mim, mirrored, mos, pad, rect, resistor, ring, riser, tap, to_rail, via, widen_li, wire,
+    write_cell,
 )
 
 # Floorplan (um): the P half (x1, outp) lies left of x = 0 and is mirrored to make the N half. From the top:
@@ -490,10 +488,7 @@ def main():
     top = layout.create_cell("int1")
 
     # The P half is drawn once, placed as is and mirrored about x = 0, then flattened.
-    half = layout.create_cell("half")
-    half_side(half)
-    for orientation in (db.Trans.R0, db.Trans.M90):
-        top.insert(db.CellInstArray(half.cell_index(), db.Trans(orientation, 0, 0)))
+    mirrored(top, half_side)
     rings(top)
     bias(top)
     inp, inn = quad(top)
@@ -523,11 +518,7 @@ def main():
         "vdd": ("m1", db.DBox(-10.0, 194.8, 10.0, 195.3)),
         "vss": ("m1", db.DBox(-10.0, 0.0, 10.0, 0.5)),
     }
-    for name, (layer, shape) in ports.items():
-        label(top, layer, shape, name)
-
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/int1.gds")
+    write_cell(top, ports)
 
 
 if __name__ == "__main__":
