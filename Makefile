@@ -38,7 +38,7 @@ SIGNOFF_OUT := build/signoff/skycid
 MODEL_PARAMETERS ?= $(SIGNOFF_OUT)/spec/model/tt/parameters.txt
 VALUES ?= $(SIGNOFF_OUT)/spec/values.csv
 
-plots: doc/int1_layout.png $(MODEL_PARAMETERS) $(VALUES)
+plots: $(BLOCKS:%=doc/%_layout.png) $(MODEL_PARAMETERS) $(VALUES)
 	$(PYTHON) -m skycid.plots $(MODEL_PARAMETERS) $(VALUES) doc
 
 # Without a signoff run to read, the plots start one (about 40 minutes on 8 cores)
@@ -47,8 +47,10 @@ $(VALUES): | netlists
 
 $(MODEL_PARAMETERS): | $(VALUES)
 
-doc/int1_layout.png: build/gds/int1.gds layout/render.py
-	$(KLAYOUT_PYTHON) layout/render.py build/gds/int1.gds $@
+# Layout pictures, 600 pixels wide but int1's
+LAYOUT_PIXELS = $(if $(filter int1,$*),900,600)
+doc/%_layout.png: build/gds/%.gds layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $< $@ $(LAYOUT_PIXELS)
 
 sim: netlists
 	signoff sim signoff/skycid.toml dc --corner tt
