@@ -7,7 +7,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
 
+import merge_fingers  # noqa: E402
 from skycid.blocks import RunError, pwl_source, read_prints, run_deck, steps  # noqa: E402
 from skycid.measure import MeasureError  # noqa: E402
 from skycid.transform import PERIOD  # noqa: E402
@@ -37,34 +39,22 @@ def spice_number(text):
 
 def subcircuit_lines(text, name):
     """Logical lines of one subcircuit, continuations joined, comments dropped."""
-    lines, inside, found = [], False, False
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if inside:
-                lines[-1] += " " + line[1:].strip()
-            continue
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            inside, found = True, True
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside:
-            lines.append(line.strip())
-    if not found:
+    try:
+        subcircuits = merge_fingers.read_subcircuits(text)
+    except merge_fingers.NetlistError as error:
+        raise MeasureError(str(error)) from None
+    if name not in subcircuits:
         raise MeasureError(f"the netlist has no subcircuit {name}")
-    return lines
+    return subcircuits[name]["lines"]
 
 
 def split_line(line):
-    words = line.split()
-    params = {}
-    while words and "=" in words[-1]:
-        key, value = words.pop().split("=", 1)
-        params[key.lower()] = value
-    return words, params
+    """Name, nodes and model of an instance as one list, and its parameters."""
+    try:
+        name, nodes, model, params = merge_fingers.split_instance(line)
+    except merge_fingers.NetlistError as error:
+        raise MeasureError(str(error)) from None
+    return [name, *nodes, model], params
 
 
 def plate_nets(lines, port):

@@ -3,7 +3,7 @@ Design notes
 
 Each entry is a design failure met on the way: what failed, the cause and
 the fix. Figures name the run that gave them and say whether they come
-from the schematic or from int1's extracted layout.
+from the schematic or from the drawn blocks' extracted layouts.
 
 First integrator (OTA1)
 -----------------------
@@ -1025,7 +1025,8 @@ int1 with merged fingers and its power-down row
 Magic extracts every finger as a device of its own, so the extracted int1
 held about 190 MOS against 55 in the schematic, and each dc run spent most
 of its time evaluating them. ``layout/merge_fingers.py`` reads Magic's
-netlist of int1 (``signoff extract extra/int1_magic.toml int1``, a
+netlist of int1 (``signoff extract extra/int1_magic.toml int1``, since renamed
+``extra/magic.toml``, a
 configuration outside ``signoff/`` because signoff refuses to extract a cell
 whose ``extracted`` file is still missing) and the schematic. It groups the
 fingers by model, length, gate, bulk and the pair of diffusion nets, and
@@ -1211,6 +1212,46 @@ Capacitive DAC
    0.4 V, the charges read 1.019 and 0.991 at tt and about 1.022 and 0.984
    at slow_cold, which is the offset, not Cd2.
 
+Second integrator
+   ``layout/int2.py`` draws the P half (s2p, o2n) once and mirrors it,
+   87.4 by 88.7 um. The switch bank lies at the bottom, NMOS in a p-tap
+   ring and PMOS in an n-tap ring, each transmission gate between two
+   risers that it shares with its neighbours. Above it, Cs2 and Ci2 form a
+   3 by 2 array of 6.92 um units a side, Cs2 in the middle column between
+   the Ci2 units, inside a ring of dummy strips on vss. Each side's Cs2 and
+   Ci2 share a centroid and the halves mirror each other, but the four
+   groups are not all centred on the array's middle. CC2 and Cr sit
+   outside the array, mirrored. s2p and s2n run on met4 either side of the
+   axis, o2 on met3 spines at x = +-30.8 um, far from the o1 risers at
+   +-16.2 um. OTA2 sits on top, its pair one B-A-A-B device with dummy
+   ends on the axis. Every device's nf in ``spice/int2.spice`` now equals
+   its drawn fingers, and the four wire-load capacitors are gone.
+
+   The first LVS run left foldn and foldp unmatched: the fold risers were
+   drawn in the mirrored half with one drop height, but the pair is one
+   centred device whose two fold bars lie at different heights, so the
+   right-hand riser missed its bar. Both risers are now drawn in the top
+   cell, each dropping on its own bar.
+
+   DRC then flagged capm.2b, capm.2b_a and capm.11 (16, 16 and 382 hits):
+   bottom plates of different nets stood 0.6 um apart and risers 0.8 to
+   1.0 um from MIMs, where the rules ask for 1.2 um between bottom plates
+   and 1.34 um from a MIM to other met3. Units of different nets are now
+   1.6 um apart and every foreign riser 1.4 um clear, which widened the
+   block by 4 um. The same spacing cleared m4.5ab, met4.5b and m3.3cd
+   (metal next to plates wider than 3 um). A two-finger switch whose riser
+   pitch fell to 2.1 um broke m2.2 and now gets 2.8 um, the minimum
+   power-down PMOS stood 0.37 um apart (psdm.1) and now 0.67 um, and
+   risers that ended 0.8 um under the bottom dummy strips (capm.11) were
+   cleared by moving the array up 0.7 um.
+
+   OTA2's phase margin on the block alone (``signoff/int2.toml``, capdac
+   load as two kit MIM units, the comparator's input pair as two gates):
+   79.5, 91.5 and 76.1 degrees at tt, slow_cold and fast_hot on the
+   extracted layout, against 78.0, 91.1 and 73.9 on the schematic.
+   int2_loop and int2_alone now share ``benches/int2_loop.inc`` and differ
+   only in the blocks or stand-ins around int2.
+
 Stage-2 leak from a free decay
    The model took stage 2's leak from the 20-clock least-squares fit of
    the clocked stage-2 run, in which the leak is one of four terms and is
@@ -1271,3 +1312,35 @@ Peak SNDR, three attempts with the model alone
    nothing. Ten times OTA2's gain gains 0.1 dB at most. None of the three
    is taken. With the measured leak the row is met at every corner, by
    0.1 dB at fast_hot, inside one seed's spread.
+
+Rows to watch on the drawn stage 2
+   ``signoff run signoff/skycid.toml`` on the working tree with all four
+   blocks drawn (SIGNOFF PASS, the figures of the README): OTA1's UGBW at
+   slow_cold, 85 C is 67.24 MHz against 66.78 MHz before int2, capdac and
+   bias were drawn (the bias current there rose by 0.75 % with the split
+   XRS; the two effects were not separated). int2_loop's margins are 77.1 degrees
+   differential and 82.3 degrees common mode at worst (73.3 and 76.5 on the
+   schematic). The power at tt rose from 1.799 to 1.826 mW.
+
+   stage2_ratio reads 0.989, 0.998 and 0.984 at tt, slow_cold and
+   fast_hot, against 0.9985, 1.0016 and 0.9904 with the schematic int2 and
+   capdac, so it keeps 0.45 % at fast_hot. Magic adds plate-to-plate wiring
+   of 4.85 fF to each Cs2 unit, 5.78 fF to each Ci2 unit and 4.51 fF to each
+   Cd2 unit, which alone takes Cd2/Cs2 0.34 % low and Cs2/Ci2 0.9 % low
+   (gain2_in reads 0.497 against 0.502). The rest of the fall, and the
+   lower figure at fast_hot that the schematic shows too, was not traced.
+   The fixes at hand would change the unit or the orientation of Cd2 or
+   Cs2, which the matching forbids, so the drawn blocks stay as they are.
+
+CPU of the dc bench before and after the extractions
+   ``signoff sim signoff/skycid.toml dc --corner tt --samples 0 -j 1``
+   (one run, +0.4 and -0.4 FS, transients to 7.36 us), on a machine with
+   little else running: 199 s of CPU (3 min 19 s of wall time) with int1
+   alone drawn, and 222 s (3 min 43 s) with int1, int2, capdac and bias
+   drawn, 12 % more. The transients end 11 ns after the window's last edge
+   in place of 7.6 us, 3 % shorter. The whole ``signoff run
+   signoff/skycid.toml`` on the working tree took 11 min 20 s of wall time
+   and 58.7 CPU-minutes (``/usr/bin/time``), with dc's eight runs side by
+   side taking about 4 min 20 s of wall time each, and the four block
+   configurations 5 to 11 s each.
+

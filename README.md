@@ -33,107 +33,142 @@ non-overlapping phases of stage 2 from the 50 % clock.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 32976f1
-(`signoff run` on both configurations, SIGNOFF PASS), at the corners of
-`signoff/skycid.limits.toml`. A second clean-clone run, of cdf6ff0, gave
-the same figures. int1 is drawn, and every bench that holds it
-simulates its extraction (Magic, capacitance only) with the fingers merged
-back into the schematic's devices. The other blocks are schematics. Rows
-marked "ext." hold the extracted int1, rows marked "sch." hold only
-schematics. Temperatures are the corner's own for dc, pd_current and the
-model, and -40 C and 85 C for the rows that state both (worst of the two
-shown).
+The figures below come from `.ci/run` on a clean clone of commit CI_COMMIT
+(`signoff run` on every configuration, SIGNOFF PASS), at the corners of
+`signoff/skycid.limits.toml`. int1, int2, the capacitive DAC and the bias
+are drawn, and every bench simulates their extractions (Magic, capacitance
+only) with the fingers merged back into the schematic's devices. The RZ
+DAC, the comparator and the clock generator are still schematics. Rows
+marked "ext." hold every drawn block that the bench needs as its
+extraction, next to schematics of the blocks that are not drawn yet.
+Temperatures are the corner's own for dc, pd_current and the model, and
+-40 C and 85 C for the rows that state both (worst of the two shown).
 
 | Row (bench) | Netlist | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| DC error at +0.4 / -0.4 FS (dc) | ext. | ≤ 0.03 FS | 0.0005 / 0.0000 | 0.0000 / 0.0010 | 0.0010 / 0.0000 |
-| DC error, 5 mismatch samples at tt (dc) | ext. | ≤ 0.03 FS | worst 0.0077 | | |
-| Bitstream mean at +0.4 / -0.4 FS (dc) | ext. | | 0.39952 / -0.40000 | 0.40000 / -0.40096 | 0.39904 / -0.40000 |
-| Power at 1.8 V, with reference current (dc) | ext. | ≤ 6 mW | 1.80 mW | 1.11 mW at 1.62 V | 2.87 mW at 1.98 V |
+| DC error at +0.4 / -0.4 FS (dc) | ext. | ≤ 0.03 FS | 0.0000 / 0.0005 | 0.0000 / 0.0005 | 0.0005 / 0.0005 |
+| DC error, 5 mismatch samples at tt (dc) | ext. | ≤ 0.03 FS | worst 0.0048 | | |
+| Bitstream mean at +0.4 / -0.4 FS (dc) | ext. | | 0.40000 / -0.39952 | 0.40000 / -0.40048 | 0.39952 / -0.39952 |
+| Power at 1.8 V, with reference current (dc) | ext. | ≤ 6 mW | 1.83 mW | 1.12 mW at 1.62 V | 2.92 mW at 1.98 V |
 | Clock edge to DAC 50 % point (loop_delay) | ext. | 22.0 to 26.9 ns | 25.15 to 25.20 | 25.53 to 25.56 | 24.94 to 25.01 |
-| DAC pulse end to p1e fall (loop_delay) | ext. | | ≥ 0.84 ns | ≥ 1.35 ns | ≥ 0.60 ns |
+| DAC pulse end to p1e fall (loop_delay) | ext. | | ≥ 0.84 ns | ≥ 1.36 ns | ≥ 0.61 ns |
 | rzw rise after db (loop_delay) | ext. | | ≥ 0.081 ns | ≥ 0.123 ns | ≥ 0.062 ns |
-| OTA1 UGBW in its integrator (int1_loop) | ext. | ≥ 60 MHz | 88.1 | 66.8 | 113.1 |
-| OTA1 phase margin (int1_loop) | ext. | ≥ 60° | 78.9 | 85.8 | 71.2 |
-| OTA1 common-mode margin (int1_loop) | ext. | ≥ 45° | 68.1 | 70.7 | 64.9 |
+| OTA1 UGBW in its integrator (int1_loop) | ext. | ≥ 60 MHz | 88.6 | 67.2 | 113.8 |
+| OTA1 phase margin (int1_loop) | ext. | ≥ 60° | 78.7 | 85.7 | 70.9 |
+| OTA1 common-mode margin (int1_loop) | ext. | ≥ 45° | 68.1 | 70.6 | 64.9 |
 | Input noise, 10 Hz to 160 kHz at 85 C, .noise estimate (int1_noise) | ext. | ≤ 45 µV rms | 32.5 | 34.5 | 30.3 |
-| OTA2 phase margin in p2 (int2_loop) | sch. | ≥ 60° | 77.5 | 84.4 | 73.3 |
-| OTA2 common-mode margin in p2 (int2_loop) | sch. | ≥ 45° | 77.7 | 82.5 | 76.5 |
-| Bias current 5 µs after a 1 µs and a 100 µs ramp (bias_startup) | sch. | ≥ 2 µA | 8.82 | 6.78 | 11.57 |
+| OTA2 phase margin in p2 (int2_loop) | ext. | ≥ 60° | 80.7 | 86.5 | 77.1 |
+| OTA2 common-mode margin in p2 (int2_loop) | ext. | ≥ 45° | 82.9 | 86.3 | 82.3 |
+| Bias current 5 µs after a 1 µs and a 100 µs ramp (bias_startup) | ext. | ≥ 2 µA | 8.85 | 6.83 | 11.57 |
 | Power-down current from vdd, vrefp and vrefn, clock running (pd_current) | ext. | ≤ 1 µA at tt, ≤ 10 µA | 0.035 µA | 0.001 µA | 9.47 µA |
-| Wake-up time, pd falling to bias and CMFB settled (wake) | ext. | ≤ 5 µs | 0.53 | 0.70 | 0.40 |
-| Model SNDR, -6 dBFS, 160 kHz, mean ± std over 8 seeds (model) | ext. | ≥ 62 dB | 67.8 ± 0.5 | 66.9 ± 0.2 | 67.9 ± 0.4 |
-| Model SNDR loss, theta 0.45 or 0.55 (model) | ext. | ≤ 3 dB | 0.50 | 0.61 | 0.11 |
+| Wake-up time, pd falling to bias and CMFB settled (wake) | ext. | ≤ 5 µs | 0.54 | 0.72 | 0.41 |
+| Model SNDR, -6 dBFS, 160 kHz, mean ± std over 8 seeds (model) | ext. | ≥ 62 dB | 68.1 ± 0.3 | 66.7 ± 0.4 | 67.9 ± 0.4 |
+| Model SNDR loss, theta 0.45 or 0.55 (model) | ext. | ≤ 3 dB | 0.15 | 0.01 | -0.01 |
 | Model alias rejection at fs - 100 kHz, stretch (model) | ext. | ≥ 40 dB | 46.3 | 46.4 | 46.2 |
-| Model peak SNDR, mean ± std over 8 seeds at the peak level, stretch (model) | ext. | ≥ 68 dB | 69.2 ± 0.4 | 67.9 ± 0.5 (missed) | 67.9 ± 0.4 (missed) |
-| Model mean at +0.4 / -0.4 FS (model) | ext. | | 0.40174 / -0.40192 | 0.40289 / -0.40295 | 0.40114 / -0.40126 |
-| Model against transistors, mean at ±0.4 FS (goal model_agreement_fs) | ext. | ≤ 0.02 FS | 0.0022 | | |
+| Model peak SNDR, mean ± std over 8 seeds at the peak level, stretch (model) | ext. | ≥ 68 dB | 69.1 ± 0.3 | 68.2 ± 0.3 | 68.1 ± 0.3 |
+| Stage-2 ratio gain2_dac / gain2_in against Cd2 (vrefp - vrefn) / Cs2 (model) | ext. | 1 ± 0.02 | 0.989 | 0.998 | 0.984 |
+| Stage-2 leak a clock, free decay (model, no row) | ext. | | 0.0021 | 0.0013 | 0.0016 |
+| Model mean at +0.4 / -0.4 FS (model) | ext. | | 0.40192 / -0.40192 | 0.40283 / -0.40289 | 0.40132 / -0.40132 |
+| Model against transistors, mean at ±0.4 FS (goal model_agreement_fs) | ext. | ≤ 0.02 FS | 0.0024 | | |
 | Decimator bench mismatches / unknown outputs, four modes (decimator_tb) | RTL | 0 / 0 | 0 / 0 | | |
 | Decimator slack at ss and ff Liberty, 5 % derate (decimator_flow) | routed | ≥ 0 ns | 0.813 / 0.259 | | |
 | Decimator routing violations (decimator_flow) | routed | 0 | 0 | | |
 
-The pd_current and wake rows are the project's own (`signoff/skycid.toml`),
-as is sndr_typical, a tt-only copy of the sndr row that the planted Cd2
-fault aims at. The noise figure is an estimate from `.noise`, since ngspice
-has no periodic noise analysis. Every model figure is the mean over 8 seeds
-(tone phase, noise, jitter and capacitor errors), with block parameters
-from the model bench's own runs at each corner (the extracted int1 and the
-schematics of the other blocks). The same records give the SNDR in the band
-of each oversampling ratio, with no row:
+The pd_current, wake and stage2_ratio rows are the project's own
+(`signoff/skycid.toml`), as is sndr_typical, a tt-only copy of the sndr row
+that the planted Cd2 fault aims at. The noise figure is an estimate from
+`.noise`, since ngspice has no periodic noise analysis. Every model figure
+is the mean over 8 seeds (tone phase, noise, jitter and capacitor errors),
+with block parameters from the model bench's own runs at each corner. The
+stage-2 leak now comes from a free decay of the drawn int2 and is positive
+at every corner, where the former least-squares fit read it negative; with
+it the peak SNDR stretch row is met at every corner, by 0.06 dB at
+fast_hot (design notes). The same records give the SNDR in the band of each
+oversampling ratio, with no row:
 
 | Model SNDR at -6 dBFS (peak over level), mean of 8 seeds | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| OSR 32, 320 kHz | 54.8 (56.8) | 53.2 (56.0) | 55.1 (55.1) |
-| OSR 64, 160 kHz | 67.8 (69.2) | 66.9 (67.9) | 67.9 (67.9) |
-| OSR 128, 80 kHz | 75.7 (80.1) | 75.3 (80.2) | 75.6 (78.4) |
-| OSR 256, 40 kHz | 79.4 (84.3) | 79.2 (84.4) | 79.5 (84.0) |
+| OSR 32, 320 kHz | 54.9 (56.9) | 53.4 (56.0) | 55.1 (55.1) |
+| OSR 64, 160 kHz | 68.1 (69.1) | 66.7 (68.2) | 67.9 (68.1) |
+| OSR 128, 80 kHz | 75.7 (80.3) | 75.5 (80.2) | 75.8 (78.7) |
+| OSR 256, 40 kHz | 79.3 (84.2) | 79.8 (84.5) | 79.5 (84.2) |
 
-signoff's own table marks every row "met on the schematic", because each
-bench also holds schematic blocks; int1 in them is the extracted netlist.
-The peak SNDR stretch row, which gates nothing, is missed by 0.1 dB at
-slow_cold and fast_hot, well inside one seed's spread (see the design
-notes). The spreads of the peak SNDR (peak_sndr_std_db) were added after
-that run and computed from its tt, slow_cold and fast_hot parameters with
-the same model; the run of the last commit prints them. Every planted fault was
-caught (five in all). The run of 32976f1 took 28 minutes of wall time on
-eight cores (`make check` 1696 s) and 142.9 CPU-minutes as `.ci/run`
-prints them (bash `times`, user and system of its children). In the run
-of cdf6ff0 the Cd2 fault reruns the model bench at tt alone, and `.ci/run`
-took 25 minutes (`make check` 1497 s) and 133.9 CPU-minutes (132 min 40 s
-user, 1 min 13 s system), within the 150 CPU-minutes that lets a machine
-with two cores land it.
+signoff's own table marks the rows "met on the schematic" wherever a bench
+also holds a block that is not drawn yet; the drawn blocks in them are
+their extracted netlists. Every planted fault was caught (nine in all: four
+in `signoff/skycid.toml`, one layout slip in each block's configuration).
+CI_TIMES
 
-### int1 layout
+### Layout
+
+Four of the seven blocks are drawn: int1, int2, the capacitive DAC and the
+bias. Each has a short klayout.db script (`layout/BLOCK.py`) that places
+and wires its devices on explicit coordinates and writes
+`build/gds/BLOCK.gds`. The device shapes (MOS with fingers and dummies,
+res_high_po segments at the kit's widths, MIM units, taps, rings, vias and
+labels) live in `layout/devices.py`, which every script imports. The
+pictures are made from the GDS files by `layout/render.py` (`make plots`).
 
 ![int1 layout](doc/int1_layout.png)
 
 `layout/int1.py` draws the first integrator (OTA1 with its CMFB, the reset
-and power-down switches, Rin and C1) with klayout.db into
-`build/gds/int1.gds`, 152.25 µm by 198.75 µm. The picture is made from
-that GDS by `layout/render.py` (`make plots`). C1 sits in the middle as four rows of two 26 µm MIM units,
-interleaved P, N, N, P from the bottom, with dummy strips at both ends. The
-s1 buses run up its sides on met4 and the o1 buses on met3, each pair next to
-the capacitor it belongs to. The OTA's two halves are mirror images about the
-vertical axis, with the input quad (ABBA over BAAB, dummy fingers at each
-row end) on the axis, the NMOS in a p-tap ring and the PMOS in an n-tap ring.
-The Miller and CMFB capacitors and the sense resistors stand beside the
-array, and the Rin segments (dummy, P, N, N, P, dummy) lie along the bottom.
-The power-down switches sit in one row above the PMOS ring, each at the top
-of a riser of the net that it parks.
+and power-down switches, Rin and C1), 152.25 µm by 198.75 µm. C1 sits in
+the middle as four rows of two 26 µm MIM units, interleaved P, N, N, P from
+the bottom, with dummy strips at both ends. The s1 buses run up its sides on
+met4 and the o1 buses on met3, each pair next to the capacitor it belongs
+to. The OTA's two halves are mirror images about the vertical axis, with the
+input quad (ABBA over BAAB, dummy fingers at each row end) on the axis, the
+NMOS in a p-tap ring and the PMOS in an n-tap ring. The Miller and CMFB
+capacitors and the sense resistors stand beside the array, and the Rin
+segments (dummy, P, N, N, P, dummy) lie along the bottom. The power-down
+switches sit in one row above the PMOS ring, each at the top of a riser of
+the net that it parks.
 
-Magic extracts every finger as a device of its own. `make netlists` takes
-Magic's netlist and merges each device's fingers back into the schematic's
-devices, keeping every wiring capacitor (`layout/merge_fingers.py`), and
-the benches simulate that netlist through signoff's `extracted` key. The
-merge moved int1_loop by under 0.2 % and took a quarter off the dc bench's
-CPU (design notes).
+![int2 layout](doc/int2_layout.png)
 
-`signoff run signoff/int1.toml` checks int1 alone: zero errors in the
-kit's KLayout deck and in Magic's full rules, an LVS match against
-`spice/int1.spice`, the extraction, and the UGBW row on a bench
-(`benches/int1_alone.sp`) that stands in for the bias block, the DAC and
-stage 2 (79.8 MHz worst, at tt and 85 C). It ended SIGNOFF PASS, with its
-layout fault caught by LVS.
+`layout/int2.py` draws the second integrator, 87.4 µm by 88.7 µm, as one
+half mirrored about the vertical axis. The switch bank lies at the bottom
+(NMOS in a p-tap ring, PMOS in an n-tap ring, each transmission gate between
+two risers that it shares with its neighbours). Above it, Cs2 (two 100 fF
+units a side) and Ci2 (four a side) form one array of 6.92 µm units, Cs2 in
+the middle column of each half between its Ci2 units, inside a ring of
+dummy strips on vss. The s2 buses run on met4 either side of the axis and
+o2 on met3 spines at the array's outer edges, away from o1. OTA2 sits at the
+top, its input pair one B-A-A-B device with dummy ends on the axis.
+
+![capdac layout](doc/capdac_layout.png)
+
+`layout/capdac.py` draws the capacitive DAC, 35.4 µm by 38.0 µm, mirrored
+about the axis. Cd2 lies along the bottom edge as dummy, P, N, dummy, four
+units of int2's size and orientation, so that the macro can abut it to
+int2's array. The gate logic and switches sit above, NMOS in a p-tap ring
+and PMOS in an n-tap ring.
+
+![bias layout](doc/bias_layout.png)
+
+`layout/bias.py` draws the bias, 60.75 µm by 32.5 µm. The eight matched
+NMOS stand in one row with M1 in the middle of M2A to M2D, each device two
+fingers at one spacing, and XRS beside them as four 2.85 µm segments with a
+dummy at each end. The start-up node st is labelled for bias_startup.
+
+Magic extracts every finger as a device of its own. `make netlists`
+extracts every drawn block (`extra/magic.toml`) and merges each device's
+fingers back into the schematic's devices, keeping every wiring capacitor
+(`layout/merge_fingers.py`). The benches simulate those netlists through
+signoff's `extracted` key.
+
+Each drawn block has a configuration of its own: zero errors in the kit's
+KLayout deck and in Magic's full rules, an LVS match against
+`spice/BLOCK.spice`, the extraction, one row on a bench that holds only
+that block and bench stand-ins for its neighbours, and a slip in its
+layout script that LVS catches.
+
+| Configuration | Row on the block alone | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| `int1.toml` | OTA1 UGBW in its integrator (MHz, worst of -40 and 85 C) | ≥ 60 | 79.8 | 80.4 | 81.1 |
+| `int2.toml` | OTA2 phase margin in p2, corner temperature (°) | ≥ 60 | 79.5 | 91.5 | 76.1 |
+| `capdac.toml` | Charge per DAC step over (vrefp - vrefn) times Cd2 as extracted | 1 ± 0.02 | 1.005 | 1.003 | 1.008 |
+| `bias.toml` | bias_startup, 5 µs after both ramps (µA, worst of -40 and 85 C) | ≥ 2 | 8.85 | 6.83 | 11.57 |
 
 ### Runs outside CI
 
@@ -147,8 +182,10 @@ crossings (`make model-crossings`, extracted int1) gives an SNDR of 65.8 to
 68.6 dB, and at slow_fast_passives a peak |v1| of 0.66 V and |v2| of 0.48 V
 differential, half of which agrees with the sine transient within 3 %.
 These runs were made before the power-down devices, the merged-finger
-netlist and the 8-seed model, and were not repeated with them. The
-results, failures included, are in `doc/design_notes.rst`.
+netlist, the 8-seed model and the drawn int2, capdac and bias, and were not
+repeated with them. `make peak-sndr-attempts` runs the model alone with one
+block parameter changed at a time, at the corners of the last signoff run.
+The results, failures included, are in `doc/design_notes.rst`.
 
 ## Sign-off
 
@@ -161,26 +198,29 @@ means that everything that failed is an open item of `signoff/pending`.
 ## Commands
 
 On a fresh machine, `bash .ci/run` installs what the project needs, builds
-everything and runs every test and sign-off (about 45 minutes on eight
+everything and runs every test and sign-off (CI_WALL on eight
 cores). `make sim` then runs the main job, the whole modulator at tt.
 
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | Installs the packages, then `make check`; prints its wall and CPU time |
-| `make sim` | Builds int1's netlist, then runs the whole modulator at tt (the dc bench, +0.4 and -0.4 FS) through `signoff sim` |
-| `make check` | Builds int1's netlist, runs the Python tests, then `signoff run` on each configuration in `signoff/` |
-| `make gds` | Draws int1 into `build/gds/int1.gds` with `layout/int1.py` |
-| `make netlists` | Draws int1, extracts it with Magic and merges its fingers into `build/merged/int1.spice` |
-| `make plots` | Renders `doc/int1_layout.png` from the GDS, and the model's plots in `doc/` from the last `signoff run` of `signoff/skycid.toml` (starting one if there is none) |
+| `make sim` | Builds the drawn blocks' netlists, then runs the whole modulator at tt (the dc bench, +0.4 and -0.4 FS) through `signoff sim` |
+| `make check` | Builds the drawn blocks' netlists, runs the Python tests, then `signoff run` on each configuration in `signoff/` |
+| `make gds` | Draws every drawn block (int1, int2, capdac, bias) into `build/gds/BLOCK.gds` with `layout/BLOCK.py` |
+| `make netlists` | Draws them, extracts each with Magic and merges its fingers into `build/merged/BLOCK.spice` |
+| `make plots` | Renders `doc/BLOCK_layout.png` from the GDS files, and the model's plots in `doc/` from the last `signoff run` of `signoff/skycid.toml` (starting one if there is none) |
 | `make flow` | The decimator through the stock OpenROAD flow on sky130hd (`flow/run.py`, as the decimator_flow bench runs it) |
 | `make model-crossings` | The model bench at the three crossings (outside CI) |
 | `make crossings` | The short benches at the three crossings at -40 and 85 C, and dc once per crossing (outside CI) |
 | `make mismatch` | 30 fixed-seed mismatch samples of loop_delay and int1_loop at tt (outside CI) |
 | `make sine` | The 1024-clock -6 dBFS sine transient at slow_fast_passives, -40 C (outside CI, about an hour) |
 | `make model-sensitivity` | How far the model's 8-seed means move when each block parameter moves by one unit in its last printed digit (outside CI) |
+| `make peak-sndr-attempts` | The model's peak SNDR with one block parameter changed at a time (outside CI) |
 
-`.ci/run` installs the Debian and Python packages (`requirements.txt`), then
-calls `make check`. It expects ngspice 45, the sky130A kit under `$PDK_ROOT`,
+`.ci/run` installs the Debian packages, creates a Python virtual
+environment under `build/venv` with Debian's python3 (which refuses
+system-wide installs), installs `requirements.txt` into it and puts it
+first on PATH, then calls `make check`. It expects ngspice 45, the sky130A kit under `$PDK_ROOT`,
 KLayout's Python module (`$PYTHON_EXE`, or `python3`), Magic, netgen,
 Icarus Verilog, Yosys, OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME`,
 and `signoff` on the machine. Every package it asks for is served by the
@@ -195,9 +235,9 @@ registries here.
 | `skycid/` | The transform, the loop model, the model's block runs, the measurement code, the plots and kit helpers (Python) |
 | `rtl/` | The sinc3 decimator (SystemVerilog) |
 | `flow/` | The decimator's ORFS configuration, constraints and the script that runs and times it |
-| `layout/` | The int1 layout script, the finger merge of its extraction and the PNG renderer (klayout.db) |
-| `signoff/` | The sign-off configurations (`skycid.toml`, `int1.toml`), the locked limits and the open items |
-| `extra/` | The configurations of the runs outside CI (crossings, mismatch, sine) and of int1's Magic extraction, and the model's sensitivity script |
+| `layout/` | The shared device shapes, one layout script per drawn block, the finger merge of their extractions and the PNG renderer (klayout.db) |
+| `signoff/` | The sign-off configurations (`skycid.toml` and one per drawn block), the locked limits and the open items |
+| `extra/` | The configurations of the runs outside CI (crossings, mismatch, sine) and of the drawn blocks' Magic extraction, and the model's sensitivity and peak SNDR scripts |
 | `tests/` | pytest tests, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | Datasheet, design review, design notes, and the plots |
 
