@@ -41,7 +41,7 @@ VALUES ?= $(SIGNOFF_OUT)/spec/values.csv
 plots: $(BLOCKS:%=doc/%_layout.png) $(MODEL_PARAMETERS) $(VALUES)
 	$(PYTHON) -m skycid.plots $(MODEL_PARAMETERS) $(VALUES) doc
 
-# Without a signoff run to read, the plots start one (about 40 minutes on 8 cores)
+# Without a signoff run to read, the plots start one (about 12 minutes on 8 cores)
 $(VALUES): | netlists
 	signoff run signoff/skycid.toml
 

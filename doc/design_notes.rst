@@ -1311,11 +1311,16 @@ Peak SNDR, three attempts with the model alone
    within the ramp's resolution at these corners, so removing it changes
    nothing. Ten times OTA2's gain gains 0.1 dB at most. None of the three
    is taken. With the measured leak the row is met at every corner, by
-   0.1 dB at fast_hot, inside one seed's spread.
+   0.1 dB at fast_hot, inside one seed's spread. On the drawn int2, capdac
+   and bias the clean-clone CI run of fef2c78 reads 69.09, 68.30 and
+   68.06 dB (spreads 0.32, 0.25 and 0.33 dB), so ``signoff/pending`` holds
+   no item for it, but a record on another machine can fall below 68 dB
+   at fast_hot.
 
 Rows to watch on the drawn stage 2
    ``signoff run signoff/skycid.toml`` on the working tree with all four
-   blocks drawn (SIGNOFF PASS, the figures of the README): OTA1's UGBW at
+   blocks drawn (SIGNOFF PASS; the figures quoted here are the same in the
+   clean-clone run of the README): OTA1's UGBW at
    slow_cold, 85 C is 67.24 MHz against 66.78 MHz before int2, capdac and
    bias were drawn (the bias current there rose by 0.75 % with the split
    XRS; the two effects were not separated). int2_loop's margins are 77.1 degrees
@@ -1343,4 +1348,24 @@ CPU of the dc bench before and after the extractions
    and 58.7 CPU-minutes (``/usr/bin/time``), with dc's eight runs side by
    side taking about 4 min 20 s of wall time each, and the four block
    configurations 5 to 11 s each.
+
+   ``.ci/run`` on a clean clone of fef2c78 (CI=true, no HOME, a PATH of
+   the system's directories alone, nothing else running on the eight
+   cores) took 698 s of wall time (``make check`` 676 s) and 56.0
+   CPU-minutes by bash ``times`` (55 min 6 s user, 58 s system), with
+   every configuration at SIGNOFF PASS and all eight faults caught.
+
+Two runs of one netlist
+   The clean-clone run and the working-tree run above simulated the same
+   merged netlists (byte for byte), yet slow_cold's timing run gave t_end
+   = 49.939 ns in one and 49.9389 ns in the other, and the model's records
+   at slow_cold parted: sndr 66.55 against 66.72 dB, peak SNDR 68.30
+   against 68.18 dB, theta_drop 0.69 against 0.01 dB. dc's means differed
+   by one weighted bit (0.00048 FS) at tt and fast_hot, and some mismatch
+   samples by one or two. The working-tree run had started while int2's
+   test bench was being split into ``benches/int2_loop.inc``, and its
+   extractions were made by hand before ``make netlists`` remade them, so
+   its inputs may not have been exactly those of the clone; the cause was
+   not traced further. The README and the datasheet quote the clean-clone
+   run.
 

@@ -33,7 +33,7 @@ non-overlapping phases of stage 2 from the 50 % clock.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit CI_COMMIT
+The figures below come from `.ci/run` on a clean clone of commit fef2c78
 (`signoff run` on every configuration, SIGNOFF PASS), at the corners of
 `signoff/skycid.limits.toml`. int1, int2, the capacitive DAC and the bias
 are drawn, and every bench simulates their extractions (Magic, capacitance
@@ -46,9 +46,9 @@ Temperatures are the corner's own for dc, pd_current and the model, and
 
 | Row (bench) | Netlist | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| DC error at +0.4 / -0.4 FS (dc) | ext. | ≤ 0.03 FS | 0.0000 / 0.0005 | 0.0000 / 0.0005 | 0.0005 / 0.0005 |
-| DC error, 5 mismatch samples at tt (dc) | ext. | ≤ 0.03 FS | worst 0.0048 | | |
-| Bitstream mean at +0.4 / -0.4 FS (dc) | ext. | | 0.40000 / -0.39952 | 0.40000 / -0.40048 | 0.39952 / -0.39952 |
+| DC error at +0.4 / -0.4 FS (dc) | ext. | ≤ 0.03 FS | 0.0005 / 0.0005 | 0.0000 / 0.0005 | 0.0005 / 0.0010 |
+| DC error, 5 mismatch samples at tt (dc) | ext. | ≤ 0.03 FS | worst 0.0043 | | |
+| Bitstream mean at +0.4 / -0.4 FS (dc) | ext. | | 0.39952 / -0.40048 | 0.40000 / -0.40048 | 0.39952 / -0.39904 |
 | Power at 1.8 V, with reference current (dc) | ext. | ≤ 6 mW | 1.83 mW | 1.12 mW at 1.62 V | 2.92 mW at 1.98 V |
 | Clock edge to DAC 50 % point (loop_delay) | ext. | 22.0 to 26.9 ns | 25.15 to 25.20 | 25.53 to 25.56 | 24.94 to 25.01 |
 | DAC pulse end to p1e fall (loop_delay) | ext. | | ≥ 0.84 ns | ≥ 1.36 ns | ≥ 0.61 ns |
@@ -62,13 +62,13 @@ Temperatures are the corner's own for dc, pd_current and the model, and
 | Bias current 5 µs after a 1 µs and a 100 µs ramp (bias_startup) | ext. | ≥ 2 µA | 8.85 | 6.83 | 11.57 |
 | Power-down current from vdd, vrefp and vrefn, clock running (pd_current) | ext. | ≤ 1 µA at tt, ≤ 10 µA | 0.035 µA | 0.001 µA | 9.47 µA |
 | Wake-up time, pd falling to bias and CMFB settled (wake) | ext. | ≤ 5 µs | 0.54 | 0.72 | 0.41 |
-| Model SNDR, -6 dBFS, 160 kHz, mean ± std over 8 seeds (model) | ext. | ≥ 62 dB | 68.1 ± 0.3 | 66.7 ± 0.4 | 67.9 ± 0.4 |
-| Model SNDR loss, theta 0.45 or 0.55 (model) | ext. | ≤ 3 dB | 0.15 | 0.01 | -0.01 |
+| Model SNDR, -6 dBFS, 160 kHz, mean ± std over 8 seeds (model) | ext. | ≥ 62 dB | 68.1 ± 0.3 | 66.5 ± 0.4 | 67.9 ± 0.4 |
+| Model SNDR loss, theta 0.45 or 0.55 (model) | ext. | ≤ 3 dB | 0.15 | 0.69 | -0.01 |
 | Model alias rejection at fs - 100 kHz, stretch (model) | ext. | ≥ 40 dB | 46.3 | 46.4 | 46.2 |
-| Model peak SNDR, mean ± std over 8 seeds at the peak level, stretch (model) | ext. | ≥ 68 dB | 69.1 ± 0.3 | 68.2 ± 0.3 | 68.1 ± 0.3 |
+| Model peak SNDR, mean ± std over 8 seeds at the peak level, stretch (model) | ext. | ≥ 68 dB | 69.1 ± 0.3 | 68.3 ± 0.3 | 68.1 ± 0.3 |
 | Stage-2 ratio gain2_dac / gain2_in against Cd2 (vrefp - vrefn) / Cs2 (model) | ext. | 1 ± 0.02 | 0.989 | 0.998 | 0.984 |
 | Stage-2 leak a clock, free decay (model, no row) | ext. | | 0.0021 | 0.0013 | 0.0016 |
-| Model mean at +0.4 / -0.4 FS (model) | ext. | | 0.40192 / -0.40192 | 0.40283 / -0.40289 | 0.40132 / -0.40132 |
+| Model mean at +0.4 / -0.4 FS (model) | ext. | | 0.40192 / -0.40192 | 0.40283 / -0.40283 | 0.40132 / -0.40132 |
 | Model against transistors, mean at ±0.4 FS (goal model_agreement_fs) | ext. | ≤ 0.02 FS | 0.0024 | | |
 | Decimator bench mismatches / unknown outputs, four modes (decimator_tb) | RTL | 0 / 0 | 0 / 0 | | |
 | Decimator slack at ss and ff Liberty, 5 % derate (decimator_flow) | routed | ≥ 0 ns | 0.813 / 0.259 | | |
@@ -88,16 +88,22 @@ oversampling ratio, with no row:
 
 | Model SNDR at -6 dBFS (peak over level), mean of 8 seeds | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| OSR 32, 320 kHz | 54.9 (56.9) | 53.4 (56.0) | 55.1 (55.1) |
-| OSR 64, 160 kHz | 68.1 (69.1) | 66.7 (68.2) | 67.9 (68.1) |
-| OSR 128, 80 kHz | 75.7 (80.3) | 75.5 (80.2) | 75.8 (78.7) |
-| OSR 256, 40 kHz | 79.3 (84.2) | 79.8 (84.5) | 79.5 (84.2) |
+| OSR 32, 320 kHz | 54.9 (56.9) | 53.1 (56.2) | 55.1 (55.1) |
+| OSR 64, 160 kHz | 68.1 (69.1) | 66.5 (68.3) | 67.9 (68.1) |
+| OSR 128, 80 kHz | 75.7 (80.3) | 75.5 (79.9) | 75.8 (78.7) |
+| OSR 256, 40 kHz | 79.3 (84.2) | 79.5 (84.4) | 79.5 (84.2) |
 
 signoff's own table marks the rows "met on the schematic" wherever a bench
 also holds a block that is not drawn yet; the drawn blocks in them are
-their extracted netlists. Every planted fault was caught (nine in all: four
+their extracted netlists. Every planted fault was caught (eight in all: four
 in `signoff/skycid.toml`, one layout slip in each block's configuration).
-CI_TIMES
+The run took 698 s of wall time on eight cores with nothing else running
+(`make check` 676 s) and 56.0 CPU-minutes as `.ci/run` prints them (bash
+`times`: 55 min 6 s user and 58 s system in its children), within the 150
+CPU-minutes that lets a machine with two cores land it. The skycid
+configuration took about 10 minutes of it, and each block's configuration 5 to
+11 s. It ran with a PATH of the system's own directories alone, so the
+Python packages came from the virtual environment that `.ci/run` makes.
 
 ### Layout
 
@@ -198,7 +204,7 @@ means that everything that failed is an open item of `signoff/pending`.
 ## Commands
 
 On a fresh machine, `bash .ci/run` installs what the project needs, builds
-everything and runs every test and sign-off (CI_WALL on eight
+everything and runs every test and sign-off (about 12 minutes on eight
 cores). `make sim` then runs the main job, the whole modulator at tt.
 
 | Command | What it does |

@@ -103,7 +103,7 @@ stops at once, and pd overrides rst.
 ## Electrical characteristics
 
 Each figure names where it comes from. "CI" is `.ci/run` on a clean clone
-of commit CI_COMMIT (`signoff run signoff/skycid.toml`, the run recorded in
+of commit fef2c78 (`signoff run signoff/skycid.toml`, the run recorded in
 the README), at the corners tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot
 (ff, 1.98 V, 85 C), and at -40 C and 85 C where a row asks for both. int1,
 int2, the capacitive DAC and the bias are simulated as their extracted
@@ -117,24 +117,24 @@ stage 2 and bias, and are in `doc/design_notes.rst`, not in this table.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| SNDR, OSR 64 | -6 dBFS tone at 38.4 kHz, 160 kHz band, 2^16 points | 66.7 | 68.1 | 68.1 | dB | model, CI |
-| SNDR spread over seeds | one standard deviation of a single record | 0.3 | 0.3 | 0.4 | dB | model, CI |
+| SNDR, OSR 64 | -6 dBFS tone at 38.4 kHz, 160 kHz band, 2^16 points | 66.5 | 68.1 | 68.1 | dB | model, CI |
+| SNDR spread over seeds | one standard deviation of a single record | 0.31 | 0.31 | 0.39 | dB | model, CI |
 | Peak SNDR, OSR 64 | input levels -40 to 0 dBFS | 68.1 | 69.1 | 69.1 | dB | model, CI |
-| Peak SNDR spread over seeds | one standard deviation at the peak level | 0.3 | 0.3 | 0.3 | dB | model, CI |
-| SNDR, OSR 32 | -6 dBFS, 320 kHz band | 53.4 | 54.9 | 55.1 | dB | model, CI |
+| Peak SNDR spread over seeds | one standard deviation at the peak level | 0.25 | 0.32 | 0.33 | dB | model, CI |
+| SNDR, OSR 32 | -6 dBFS, 320 kHz band | 53.1 | 54.9 | 55.1 | dB | model, CI |
 | SNDR, OSR 128 | -6 dBFS, 80 kHz band | 75.5 | 75.7 | 75.8 | dB | model, CI |
-| SNDR, OSR 256 | -6 dBFS, 40 kHz band | 79.3 | 79.3 | 79.8 | dB | model, CI |
-| Peak SNDR, OSR 32 / 128 / 256 | input levels -40 to 0 dBFS | 55.1 / 78.7 / 84.2 | 56.9 / 80.3 / 84.2 | 56.9 / 80.3 / 84.5 | dB | model, CI |
-| SNDR loss for theta 0.45 or 0.55 against 0.5 | -6 dBFS, same seeds | -0.01 | 0.15 | 0.15 | dB | model, CI |
+| SNDR, OSR 256 | -6 dBFS, 40 kHz band | 79.3 | 79.3 | 79.5 | dB | model, CI |
+| Peak SNDR, OSR 32 / 128 / 256 | input levels -40 to 0 dBFS | 55.1 / 78.7 / 84.2 | 56.9 / 80.3 / 84.2 | 56.9 / 80.3 / 84.4 | dB | model, CI |
+| SNDR loss for theta 0.45 or 0.55 against 0.5 | -6 dBFS, same seeds | -0.01 | 0.15 | 0.69 | dB | model, CI |
 | Alias rejection | tone at fs - 100 kHz against one at 100 kHz | 46.2 | 46.3 | 46.4 | dB | model, CI |
 | Largest stable input | SNDR within 10 dB of its peak, no OTA clipping in any seed | -2 | -1 | -1 | dBFS | model, CI |
 | Recovery from overload | 256 clocks at 1.5 FS DC, then 0, slowest seed | 17 | 27 | 27 | clocks | model, CI |
 | Peak \|v1\| (o1p - o1n) | -6 dBFS, largest over seeds | 0.41 | 0.47 | 0.62 | V | model, CI |
-| Peak \|v2\| (o2p - o2n) | -6 dBFS, largest over seeds | 0.28 | 0.31 | 0.44 | V | model, CI |
+| Peak \|v2\| (o2p - o2n) | -6 dBFS, largest over seeds | 0.29 | 0.31 | 0.44 | V | model, CI |
 | Stage-2 leak | per clock, free decay of int2 | 0.0013 | 0.0021 | 0.0021 | | model bench, CI |
 | Stage-2 ratio gain2_dac / gain2_in | against Cd2 (vrefp - vrefn) / Cs2 | 0.984 | 0.989 | 0.998 | | model bench, CI |
-| Bitstream mean error at +0.4 and -0.4 FS DC | triangular window of 128 clocks after 16 | 0 | 0.0005 | 0.0005 | FS | transistors, CI |
-| Same, 5 fixed-seed mismatch samples | tt | 0.0005 | | 0.0048 | FS | transistors, CI |
+| Bitstream mean error at +0.4 and -0.4 FS DC | triangular window of 128 clocks after 16 | 0 | 0.0005 | 0.0010 | FS | transistors, CI |
+| Same, 5 fixed-seed mismatch samples | tt | 0.0005 | | 0.0043 | FS | transistors, CI |
 | Model against transistors, bitstream mean at ±0.4 FS | tt | | 0.0024 | | FS | model and transistors, CI |
 | Power, reference current included | tt 1.8 V; slow_cold 1.62 V; fast_hot 1.98 V | 1.12 | 1.83 | 2.92 | mW | transistors, CI |
 | Power-down current | pd high, clock running, from vdd, vrefp and vrefn | 0.001 | 0.035 | 9.47 | µA | transistors, CI |
