@@ -103,7 +103,11 @@ The run took 698 s of wall time on eight cores with nothing else running
 CPU-minutes that lets a machine with two cores land it. The skycid
 configuration took about 10 minutes of it, and each block's configuration 5 to
 11 s. It ran with a PATH of the system's own directories alone, so the
-Python packages came from the virtual environment that `.ci/run` makes.
+Python packages came from the virtual environment that `.ci/run` makes. A
+second clean-clone run, of a434689 (documents, plots and a Makefile comment
+on top),
+gave identical values in every configuration in 720 s of wall time and
+59.5 CPU-minutes (58 min 33 s user, 58 s system).
 
 ### Layout
 
