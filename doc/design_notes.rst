@@ -1252,6 +1252,14 @@ Second integrator
    int2_loop and int2_alone now share ``benches/int2_loop.inc`` and differ
    only in the blocks or stand-ins around int2.
 
+Layout slips that the copy never redrew
+   Each block's configuration first ended SIGNOFF FAIL on its faults
+   check alone: ``make gds`` drew only the blocks in the Makefile's
+   ``BLOCKS`` list, which did not name the new block yet, so the fault's
+   copy kept the unpatched GDS and LVS still matched ("no item of lvs went
+   from pass to fail"). Each block joined ``BLOCKS`` as it was drawn, and
+   the same runs then caught every slip.
+
 Stage-2 leak from a free decay
    The model took stage 2's leak from the 20-clock least-squares fit of
    the clocked stage-2 run, in which the leak is one of four terms and is

@@ -506,6 +506,9 @@ def stage2(time, trace, plan, vdd, leak=None):
     if not np.array_equal(y, plan.y):
         raise MeasureError("decisions in p2 differ from the plan")
     result = stage2_fit(v1, v2, y, list(plan.fit), leak)
+    if leak is not None:
+        # the clocked run's own leak, for comparison only
+        result["leak2_fit"] = stage2_fit(v1, v2, y, list(plan.fit))["leak2"]
     upper = step_half_point(v1, v2, y, list(plan.up), result, 1)
     lower = step_half_point(v1, v2, y, list(plan.down), result, -1)
     result["v2_range"] = min(abs(upper), abs(lower))
@@ -696,9 +699,7 @@ def measure(folder, report=None):
     run = simulate("stage2", stage2_deck_values(plan))
     scale, trace = read_trace(run.folder / "stage2.dat", ("v1", "v2", "p1e", "p2e", "dec"))
     fitted = stage2(scale, trace, plan, vdd, leak=decayed["leak2"])
-    free = stage2_fit(*stage2_samples(scale, trace, plan, vdd), list(plan.fit))
-    result.update({k: fitted[k] for k in ("gain2_in", "gain2_dac", "v2_range")})
-    result["leak2_fit"] = free["leak2"]
+    result.update({k: fitted[k] for k in ("gain2_in", "gain2_dac", "v2_range", "leak2_fit")})
 
     # An odd count keeps every decision off exactly zero, where a symmetric
     # comparator decides by its history.

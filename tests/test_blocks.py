@@ -232,6 +232,16 @@ def test_stage2_from_waveforms():
     assert result["leak2"] == pytest.approx(LEAK, abs=1e-3)
     # ramp steps are 0.2 V, and the half point lies between step midpoints
     assert result["v2_range"] == pytest.approx(1.4, rel=0.05)
+    assert "leak2_fit" not in result
+
+
+def test_stage2_with_the_decay_leak_keeps_its_own_fit_beside_it():
+    plan = blocks.stage2_plan()
+    time, trace = stage2_trace(plan, stage2_levels(plan, limit=1.4))
+    result = blocks.stage2(time, trace, plan, VDD, leak=LEAK)
+    assert result["leak2"] == pytest.approx(LEAK, rel=1e-12)
+    assert result["leak2_fit"] == pytest.approx(LEAK, abs=1e-3)
+    assert result["gain2_dac"] == pytest.approx(GAIN_DAC, rel=1e-3)
 
 
 def test_stage2_refuses_decisions_that_differ_from_the_plan():
