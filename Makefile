@@ -4,12 +4,12 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gds netlists plots sim test check signoff flow crossings mismatch sine model-crossings clean
+.PHONY: all gds netlists plots sim test check signoff flow crossings mismatch mismatch-dc sine model-crossings clean
 
 all: netlists test
 
 # Drawn blocks
-BLOCKS := int1 bias capdac int2
+BLOCKS := int1 bias capdac int2 rzdac comparator clockgen
 
 gds: $(BLOCKS:%=build/gds/%.gds)
 
@@ -93,6 +93,10 @@ crossings: netlists
 mismatch: netlists
 	signoff sim $(EXTRA) loop_delay int1_loop --corner tt --at temp=-40,85 --samples 30 $(SCHEMATIC) -j $(JOBS) \
 		--out build/extra/mismatch
+
+# 30 mismatch samples of dc at tt, beside its plain run
+mismatch-dc: netlists
+	signoff sim $(EXTRA) dc --corner tt --samples 30 $(SCHEMATIC) -j $(JOBS) --out build/extra/mismatch_dc
 
 sine: netlists
 	signoff sim $(EXTRA) sine --corner slow_fast_passives $(SCHEMATIC) -j 1 --out build/extra/sine

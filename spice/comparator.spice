@@ -1,36 +1,80 @@
 * SKYCID comparator, decision flip-flop, RZ window and reset synchroniser
 
-.subckt cmp_inv a y vdd vss wn=0.65 wp=1.95
-XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1 $ sized per instance
-XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1 $ 3x NMOS for slow_cold pull-up
+* Each gate size has its own subcircuit with plain numbers, so that the
+* layout's fingers merge back into it. PMOS over 3.6 um are folded.
+
+.subckt cmp_inv a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nf=1 $ sized per variant
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.34 l=0.18 ad=0.6786 as=0.6786 pd=5.26 ps=5.26 nf=1 $ 3.6x NMOS for slow_cold pull-up at L = 0.18, which leaks 15x less than 0.15 at fast_hot
 .ends
 
-.subckt cmp_nand2 a b y vdd vss wn=1.3 wp=1.95
-XMN1 y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1 $ 2x for series stack
-XMN2 n1 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1 $ 2x for series stack
-XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1 $ matches inverter pull-up
-XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1 $ matches inverter pull-up
+.subckt cmp_inv_m a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ sized per variant
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.18 ad=1.044 as=1.044 pd=7.78 ps=7.78 nf=1 $ 3.6x NMOS for slow_cold pull-up at L = 0.18, which leaks 15x less than 0.15 at fast_hot
 .ends
 
-.subckt cmp_nand3 a b c y vdd vss wn=1.95 wp=1.95
-XMN1 y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1 $ 3x for series stack
-XMN2 n1 b n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1 $ 3x for series stack
-XMN3 n2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1 $ 3x for series stack
-XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1 $ matches inverter pull-up
-XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1 $ matches inverter pull-up
-XMP3 y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1 $ matches inverter pull-up
+.subckt cmp_inv_cs a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ sized per variant
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ 3x NMOS for slow_cold pull-up; L = 0.15: this edge sets the latch's kickback into o2, which stage 2's DAC gain sees
 .ends
 
-.subckt cmp_nor2 a b y vdd vss wn=0.65 wp=3.9
-XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1 $ matches inverter pull-down
-XMN2 y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1 $ matches inverter pull-down
-XMP1 n1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1 $ 2x for series stack
-XMP2 y b n1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1 $ 2x for series stack
+.subckt cmp_inv_l a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ sized per variant
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.16 ps=13.16 nf=2 $ 3x NMOS for slow_cold pull-up; L = 0.15: this edge sets the latch's kickback into o2, which stage 2's DAC gain sees
+.ends
+
+.subckt cmp_inv_xl a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=7.16 ps=7.16 nf=2 $ sized per variant
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=10.8 l=0.18 ad=3.132 as=3.132 pd=23.34 ps=23.34 nf=3 $ 3.6x NMOS for slow_cold pull-up at L = 0.18, which leaks 15x less than 0.15 at fast_hot
+.ends
+
+.subckt cmp_nand2 a b y vdd vss
+XMN1 y a n1 vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 nf=1 $ 2x for series stack
+XMN2 n1 b vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 nf=1 $ 2x for series stack
+XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.34 l=0.18 ad=0.6786 as=0.6786 pd=5.26 ps=5.26 nf=1 $ matches inverter pull-up
+XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=2.34 l=0.18 ad=0.6786 as=0.6786 pd=5.26 ps=5.26 nf=1 $ matches inverter pull-up
+.ends
+
+.subckt cmp_nand3 a b c y vdd vss
+XMN1 y a n1 vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 nf=1 $ 3x for series stack
+XMN2 n1 b n2 vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 nf=1 $ 3x for series stack
+XMN3 n2 c vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 nf=1 $ 3x for series stack
+XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.34 l=0.18 ad=0.6786 as=0.6786 pd=5.26 ps=5.26 nf=1 $ matches inverter pull-up
+XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=2.34 l=0.18 ad=0.6786 as=0.6786 pd=5.26 ps=5.26 nf=1 $ matches inverter pull-up
+XMP3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=2.34 l=0.18 ad=0.6786 as=0.6786 pd=5.26 ps=5.26 nf=1 $ matches inverter pull-up
+.ends
+
+.subckt cmp_nor2 a b y vdd vss
+XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nf=1 $ matches inverter pull-down
+XMN2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nf=1 $ matches inverter pull-down
+XMP1 n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=4.68 l=0.18 ad=1.357 as=1.357 pd=10.52 ps=10.52 nf=2 $ 2x for series stack
+XMP2 y b n1 vdd sky130_fd_pr__pfet_01v8 w=4.68 l=0.18 ad=1.357 as=1.357 pd=10.52 ps=10.52 nf=2 $ 2x for series stack
+.ends
+
+.subckt cmp_nor2_m a b y vdd vss
+XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ matches inverter pull-down
+XMN2 y b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ matches inverter pull-down
+XMP1 n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.16 ps=13.16 nf=2 $ 2x for series stack; L = 0.15: this edge sets the latch's kickback into o2, which stage 2's DAC gain sees
+XMP2 y b n1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.16 ps=13.16 nf=2 $ 2x for series stack; L = 0.15: this edge sets the latch's kickback into o2, which stage 2's DAC gain sees
+.ends
+
+.subckt cmp_nor2_l a b y vdd vss
+XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ matches inverter pull-down
+XMN2 y b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ matches inverter pull-down
+XMP1 n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=10.8 l=0.18 ad=3.132 as=3.132 pd=23.34 ps=23.34 nf=3 $ 2x for series stack
+XMP2 y b n1 vdd sky130_fd_pr__pfet_01v8 w=10.8 l=0.18 ad=3.132 as=3.132 pd=23.34 ps=23.34 nf=3 $ 2x for series stack
+.ends
+
+.subckt cmp_nor2_xl a b y vdd vss
+XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ matches inverter pull-down
+XMN2 y b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ matches inverter pull-down
+XMP1 n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=14.4 l=0.18 ad=4.176 as=4.176 pd=31.12 ps=31.12 nf=4 $ 2x for series stack
+XMP2 y b n1 vdd sky130_fd_pr__pfet_01v8 w=14.4 l=0.18 ad=4.176 as=4.176 pd=31.12 ps=31.12 nf=4 $ 2x for series stack
 .ends
 
 .subckt cmp_tg a y gn gp vdd vss
 XMN a gn y vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nf=1 $ drives one gate input
-XMP a gp y vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 nf=1 $ drives one gate input
+XMP a gp y vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.18 ad=0.4524 as=0.4524 pd=3.7 ps=3.7 nf=1 $ drives one gate input
 .ends
 
 * Falling-edge flip-flop, cleared while rst is high
@@ -62,15 +106,15 @@ Xtsf qb sa ck ckb vdd vss cmp_tg
 * StrongARM clock, held off during reset
 * pd gates the clock in the first gate of each clock input, so nothing
 * behind it toggles in power-down.
-Xcs0 pd clk clks vdd vss cmp_nor2 wn=1 wp=6 $ pd gate, drives like the inverter it replaces
-Xcs1 clks rsti cka vdd vss cmp_nor2 wn=1 wp=6
-Xcs2 cka ckab vdd vss cmp_inv wn=1 wp=3
-Xcs3 ckab cksa vdd vss cmp_inv wn=2 wp=6
+Xcs0 pd clk clks vdd vss cmp_nor2_m $ pd gate, drives like the inverter it replaces
+Xcs1 clks rsti cka vdd vss cmp_nor2_m
+Xcs2 cka ckab vdd vss cmp_inv_cs
+Xcs3 ckab cksa vdd vss cmp_inv_l
 
 * StrongARM
-XMT tail cksa vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ tail, decides in under 1 ns at slow_cold
-XM1 xp o2p tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ input pair, L = 0.3 for matching, offset is shaped by the loop
-XM2 xn o2n tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ input pair, L = 0.3 for matching, offset is shaped by the loop
+XMT tail cksa vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=2 $ tail, decides in under 1 ns at slow_cold
+XM1 xp o2p tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=2 $ input pair, L = 0.3 for matching, offset is shaped by the loop
+XM2 xn o2n tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=2 $ input pair, L = 0.3 for matching, offset is shaped by the loop
 XM3 outa outb xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ latch gain
 XM4 outb outa xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ latch gain
 XM5 outa outb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ latch gain
@@ -90,23 +134,19 @@ Xbb2 outbb outbd vdd vss cmp_inv
 * SR latch, cleared during reset
 Xsr1 outad decbi vdd deci vdd vss cmp_nand3
 Xsr2 outbd deci rstib decbi vdd vss cmp_nand3
-Xdo1 decbi dec vdd vss cmp_inv wn=1 wp=3
-Xdo2 deci decb vdd vss cmp_inv wn=1 wp=3
-Cdec dec vss 10f $ wire load estimate
-Cdecb decb vss 10f $ wire load estimate
+Xdo1 decbi dec vdd vss cmp_inv_m
+Xdo2 deci decb vdd vss cmp_inv_m
 
 * Flip-flop clocks, shared with the rzw replica
-Xck1 pd clk ckbf vdd vss cmp_nor2 wn=1 wp=9 $ pd gate, pull-up sized to keep rzw 60 ps behind db at fast_hot
-Xck2 ckbf ckf vdd vss cmp_inv wn=1 wp=3
+Xck1 pd clk ckbf vdd vss cmp_nor2_l $ pd gate, pull-up sized to keep rzw 60 ps behind db at fast_hot
+Xck2 ckbf ckf vdd vss cmp_inv_m
 
 * Decision flip-flop
 Xff dec ckf ckbf rsti rstib q qb vdd vss cmp_dffr
 Xq1 q qx vdd vss cmp_inv
-Xq2 qx d vdd vss cmp_inv wn=1 wp=3
+Xq2 qx d vdd vss cmp_inv_m
 Xqb1 qb qbx vdd vss cmp_inv
-Xqb2 qbx db vdd vss cmp_inv wn=1 wp=3
-Cd d vss 10f $ wire load estimate
-Cdb db vss 10f $ wire load estimate
+Xqb2 qbx db vdd vss cmp_inv_m
 
 * rzw replica of the clock-to-db path. Two extra inverters put rzw 60 ps
 * behind db at fast_hot -40 C (20 ps without them), so the DAC never shows
@@ -117,7 +157,7 @@ Xr2 rn rnb vdd vss cmp_inv
 Xr5 rnb rd1 vdd vss cmp_inv
 Xr6 rd1 rd2 vdd vss cmp_inv
 Xr3 rd2 rpx vdd vss cmp_inv
-Xr4 rpx rpre vdd vss cmp_inv wn=1 wp=3
+Xr4 rpx rpre vdd vss cmp_inv_m
 
 * Keep rzw low until the first decision after release. The latch opens only
 * while both clk and the replica are high, so rz moves while rzw is held low,
@@ -129,8 +169,7 @@ Xzt rsd zla zen zenb vdd vss cmp_tg
 Xz1 zla rsti rzb vdd vss cmp_nor2
 Xz2 rzb rz vdd vss cmp_inv
 Xztf rz zla zenb zen vdd vss cmp_tg
-Xrw rpre rz rzw vdd vss cmp_nor2 wn=2 wp=12
-Crzw rzw vss 10f $ wire load estimate
+Xrw rpre rz rzw vdd vss cmp_nor2_xl
 
 * Reset synchroniser
 * pd sets both stages asynchronously, so rsti rises whatever rst and the
@@ -139,8 +178,7 @@ Xrs0 pd rst rstrb vdd vss cmp_nor2 $ pd overrides rst
 Xrsa rstrb rsta vdd vss cmp_inv $ minimum logic
 Xrs1 vss ckf ckbf rsta rstrb s1 vdd vss cmp_dffs
 Xrs2 s1 ckf ckbf rsta rstrb s2 vdd vss cmp_dffs
-Xro1 s2 s2b vdd vss cmp_inv wn=1 wp=3
-Xro2 s2b rsti vdd vss cmp_inv wn=3 wp=9
+Xro1 s2 s2b vdd vss cmp_inv_m
+Xro2 s2b rsti vdd vss cmp_inv_xl
 Xro3 rsti rstib vdd vss cmp_inv
-Crsti rsti vss 30f $ wire load estimate
 .ends
