@@ -41,7 +41,7 @@ VALUES ?= $(SIGNOFF_OUT)/spec/values.csv
 plots: $(BLOCKS:%=doc/%_layout.png) $(MODEL_PARAMETERS) $(VALUES)
 	$(PYTHON) -m skycid.plots $(MODEL_PARAMETERS) $(VALUES) doc
 
-# Without a signoff run to read, the plots start one (about 12 minutes on 8 cores)
+# Without a signoff run to read, the plots start one (about 20 minutes on 8 cores)
 $(VALUES): | netlists
 	signoff run signoff/skycid.toml
 
@@ -104,6 +104,12 @@ sine: netlists
 # The model bench at the crossings (outside CI)
 model-crossings: netlists
 	signoff sim $(EXTRA) model --corner $(CROSSINGS) -j 3 --out build/extra/model_crossings
+
+# The sine bench's rough SNDR on 32 model records of its length, with the
+# block parameters of slow_fast_passives from model-crossings (outside CI)
+.PHONY: sine-spread
+sine-spread:
+	$(PYTHON) extra/sine_record_spread.py build/extra/model_crossings/spec/model/slow_fast_passives/parameters.txt -40
 
 clean:
 	rm -rf build .pytest_cache

@@ -1377,3 +1377,330 @@ Two runs of one netlist
    not traced further. The README and the datasheet quote the clean-clone
    run.
 
+
+The timing path drawn
+---------------------
+
+``layout/rzdac.py``, ``layout/comparator.py`` and ``layout/clockgen.py``
+draw the last three blocks on ``layout/devices.py``, so every transistor
+bench of ``signoff/skycid.toml`` now simulates the merged extractions of
+all seven blocks. The logic stays hand-drawn transistor gates. The gates
+that the finger merge reads are written out with plain sizes, because
+``layout/merge_fingers.py`` cannot evaluate ``w={wn}``: the comparator
+and the clock generator keep one subcircuit per gate size, the RZ DAC's
+decode is written out flat. Every wire-load estimate is gone.
+
+Logic PMOS at L = 0.18 um
+   With the clock running and pd high, the modulator drew 9.47 uA at
+   fast_hot. A copy of ``skycid.spice`` with a 0 V source in each block's
+   supply split it: comparator 2.72 uA, clock generator 2.84 uA, int1
+   2.36 uA (OTA1's output devices into vcm through the reset switches),
+   RZ DAC 1.29 uA (Xgd), the rest below 0.2 uA. ``show m : id`` put almost
+   all of the logic's share in off PMOS. A one-device deck at ff, 1.98 V,
+   85 C gives the leakage of a 1 um pfet_01v8 against its on-current:
+
+   ============  ===============  ===========
+   Device        Off (nA per um)  On (uA per um)
+   ============  ===============  ===========
+   L = 0.15      80               323
+   L = 0.16      28               300
+   L = 0.18      5.4              254
+   L = 0.20      1.1              223
+   hvt, L 0.15   0.37             259
+   ============  ===============  ===========
+
+   The NMOS leaks 0.06 nA per um there. Every logic PMOS of the
+   comparator, the clock generator and the RZ DAC's decode moved to L =
+   0.18 um with 1.2 times its width, which keeps its drive. The hvt device
+   would leak less again, but it loses 34 % of its drive at slow_cold
+   against 20 % for L = 0.18. On the schematics pd_current at fast_hot
+   fell to 2.68 uA, and loop_delay's rzw-after-db margin rose from 62 to
+   86 ps at fast_hot. loop_delay's other rows, wake and the model at tt
+   held (the other benches were not rerun on that version). Two groups went
+   back to L = 0.15 later for the stage-2 ratio (below): the StrongARM's
+   clock buffer and the clock generator's complement drivers.
+
+   A pd-gated header on the logic supply was considered and neither
+   built nor simulated. With the supply cut, the phases into int2 and the
+   capdac would float low, so both sets of PMOS switches would turn on and
+   short the references to vcm, and the flip-flop fault would no longer
+   show in pd_current_typical, since the ungated clock would then drive
+   gates with no supply behind them.
+
+RZ DAC
+   93.36 by 33.39 um. Rdac is drawn as int1's Rin row: four horizontal
+   1.41 by 85.7 um segments (dummy, XRP, XRN, dummy), the dummies on vss.
+   Above it a p-tap strip, the NMOS row, a channel of gate tracks, the
+   PMOS row and an n-tap strip. The p half is drawn once and mirrored; each
+   half's selp drives the other half's PMOS switch, so those two tracks
+   cross on the axis. xp and xn carry 48.0 fF of wiring each. The
+   finger counts went up (switches 4, 8, 4 and 16 fingers) to keep the rows
+   low under the 93 um resistor row.
+
+   The row on the block alone (``signoff/rzdac.toml``) holds s1p and s1n
+   at vcm with ideal sources and divides each side's on-current by that of
+   a bench-side kit unit with 0.4 V across it. The worst of the four sides
+   and decisions reads 0.9939 to 0.9950 over the corners and both
+   temperatures, since switch Ron takes about 0.6 %. The pulse width is
+   24.29 to 24.57 ns against 24.41 for the ideal rzw pulse. A resistor
+   drawn 1 % long (l = 86.56 um) was refused by LVS ("L=85.7 in the
+   schematic and L=86.56 in the layout"), although ``signoff help drawn``
+   says resistor bodies are not compared. With the netlist edited to 1 %
+   long the row misses at 85 C at every corner (0.9843 to 0.9847) and
+   passes at -40 C (about 0.9852); a resistor 0.8 % long passes both LVS
+   and the row (0.9864). These were tried once by hand.
+
+   KLayout's first DRC flagged via.2 where the two rzw inverters' gate
+   stubs put vias 0.07 um apart; XGDP moved 0.22 um so that both share
+   one via. A later nand with two 4 um fingers stood 0.53 um from its
+   neighbour (nsdm.1) and moved 0.15 um.
+
+Comparator
+   62.0 by 52.7 um in three rows: the StrongARM with its clock buffer and
+   the SR latch; the decision flip-flop beside the rzw replica with the
+   window latch; the flip-flop clock and the reset synchroniser. The input
+   pair is split A B T B A around the tail with dummies at both ends, the
+   latch pairs, precharge devices and output buffers are mirrored about
+   the tail, and xp/xn and outa/outb run on neighbouring tracks between
+   vss shields. Extracted loads: outa and outb 15.6 and 15.5 fF, xp and xn
+   10.5 and 10.7 fF.
+
+   The first layout gave an rzw margin of 27 to 47 ps: the flip-flop's sa,
+   q and qb carried about 10 fF of riser wiring against 4 fF in the
+   replica. Each latch's feedback gate now sits beside its input gate and
+   the db buffers come first, which moved db 120 ps earlier at slow_cold.
+   Freezing the track plan then put outa beside xn and outb beside vss,
+   more than 1 mV of offset, and db stopped toggling at the +-1 mV of the
+   block bench; the vss shields fixed it. Two via2 cuts of one net's N and
+   P risers merged 0.03 um apart, and one-pin tracks broke the met3 area
+   rule; one via per net and a least track length fixed both. The first
+   layout slip chosen also shorted outa to outb, which its description did
+   not say, so the slip is now the precharge drain of XM7 on outb.
+
+   The row on the block alone (``signoff/comparator.toml``): rzw at least
+   60 ps after db, ideal clock and +-1 mV inputs, loads of the RZ DAC's
+   and capdac's inputs and of the reset switches written as kit gates. In
+   the clean-clone CI run of 257d168 it reads 84.9 ps at worst (fast_hot,
+   85 C) and 93 to 148 ps elsewhere. The drawn latch still decides
+   correctly at +-0.5 mV but not at +-0.25 mV (tt, -40 C, tried once by
+   hand), and the model bench measures a comparator offset of 0.64 to
+   0.82 mV on the drawn block against none on its schematic; the loop
+   shapes it, and its source in the layout was not traced.
+
+Clock generator
+   64.36 by 25.7 um in two rows: the pd inverter, the clock nand and the
+   delay chain below, phase 2's path above, drawn once and mirrored for
+   phase 1. A mirror cannot cross the two feedback wires, so fb1 crosses
+   the axis on met2 and fb2 on met4, with equal lengths and via stacks.
+   The row on the block alone (``signoff/clockgen.toml``) is the smallest
+   of the four node-sharing gaps (p1 falling to p2 rising, p1e to p2e, and
+   the two of the other edge), each switch turning off at the later of its
+   two gate edges and on at the earlier, into 52 kit transistors that
+   stand for int2's and the capdac's switches. The four gaps differ by
+   21 ps at most, so the two paths behave alike. Drawing lengthened the
+   gaps (0.52 ns at fast_hot, -40 C with the wire-load estimates, 0.69 ns
+   drawn), since the long feedback wire slows the feedback path. With the
+   PMOS sizes of this step the row reads 0.749 ns at worst (fast_hot,
+   -40 C, CI run of 257d168).
+
+   The capdac's reference-select nand and nor gates switch their
+   reference switches one gate delay after p2 and p2b, which shortens the
+   reference-to-vcm gap at the p2-to-p1 edge by one gate delay. No bench
+   measures that gap.
+
+Loop delay on the drawn path
+   With all three blocks drawn, loop_delay read 26.58 ns at slow_cold,
+   -40 C, against 25.73 ns on their schematics and a limit of 26.9 ns.
+   Probing the comparator and DAC nodes at the falling clock edge of
+   edge 6 (slow_cold, -40 C) split the drawn path: clk to ckbf 0.21 ns,
+   ckbf to ckf 0.31 ns (a 1 um NMOS into 45 fF of wiring), ckf to the
+   slave latch 0.23 ns, then 0.28, 0.18, 0.11 and 0.13 ns to db, so clk to
+   db took 1.44 ns against 0.76 ns on the schematic. rzw follows db by
+   0.16 ns, and the DAC node crossed its midpoint 0.57 ns after rzw, 0.34
+   ns later on the side whose NMOS reference switch turns on. Three
+   changes were simulated on the merged netlists (``signoff sim
+   signoff/skycid.toml loop_delay --corner slow_cold,fast_hot``):
+
+   =====================================  ==========  ================
+   Change                                 slow_cold   rzw after db
+   =====================================  ==========  ================
+   none                                   26.58 ns    106 ps
+   Xck2 at 3/10.8 um (ckf driver)         26.38 ns    72 ps
+   Xgc and Xgd doubled (vcm release)      26.60 ns    109 ps
+   Xge/Xgf 3/10.8, nand NMOS 8 um         26.36 ns    101 ps
+   =====================================  ==========  ================
+
+   A stronger ckf driver speeds the replica more than the flip-flop and
+   takes the rzw margin to 72 ps, so it was not taken. Releasing the vcm
+   switches sooner gains nothing, because the reference switch is the
+   later edge. The RZ DAC's decode now has 8 um series NMOS in its nands
+   and 3/10.8 um inverters on the NMOS switch gates, so that both sides of
+   the pulse start together, and loop_delay reads at most 26.36 ns.
+
+Stage-2 ratio on the drawn timing path
+   With the comparator and the clock generator drawn, stage2_ratio read
+   0.9788 at fast_hot (0.9845 in the last run with their schematics), so
+   the row failed. The stage-2 run holds int2, the capdac, the clock
+   generator and the comparator on o2, with v1 and the decisions from the
+   bench, so only the clock generator's phases and the comparator's
+   kickback changed. Model runs at fast_hot alone (``signoff sim
+   signoff/skycid.toml model --corner fast_hot``) on copies that differ
+   in one block:
+
+   ===============================================  ============
+   Blocks in the stage-2 run                        stage2_ratio
+   ===============================================  ============
+   both drawn                                       0.9788
+   clock generator as before (L = 0.15 schematic)   0.9795
+   clock generator schematic at L = 0.18            0.9827
+   comparator schematic at L = 0.18                 0.9798
+   no comparator on o2                              0.9734
+   ===============================================  ============
+
+   Without the comparator the DAC gain is 2.7 % under its capacitor-ratio
+   value at fast_hot, and the kickback of the comparator's decision onto
+   o2 brings part of it back, so the row's margin has rested on the
+   kickback and on the phase edges. The cause of the 2.7 % was not
+   traced. Three changes were made to recover the row:
+
+   1. The StrongARM's clock buffer (Xcs0 to Xcs3) back at L = 0.15, which
+      restores the latch's clock edge and its kickback: 0.9821 with the
+      comparator's schematic, 0.9796 drawn. Taken; power-down rises by
+      about 0.5 uA.
+   2. The capdac's top-plate switches on the early phases p1e and p2e,
+      as int2's Cs2 has them: 0.9441. Not taken.
+   3. The clock generator's output drivers back at L = 0.15: 0.9834 with
+      both ck_inv2 and ck_inv3, 0.9822 with the complement drivers
+      (ck_inv2) alone, 0.9811 with the phase drivers (ck_inv3) alone,
+      0.9809 with both at L = 0.16, and 0.9738 with both at L = 0.18 and
+      1.25 times wider, so the figure follows neither drive nor edge rate
+      in one direction. The complement drivers alone were taken (3.9 uA
+      in power-down at fast_hot against 3.2 uA).
+
+Power-down current on the drawn modulator
+   pd_current at fast_hot reads 3.86 uA on the seven extractions
+   (``signoff sim signoff/skycid.toml pd_current``), against 9.47 uA
+   before, 2.71 uA with every logic PMOS at L = 0.18, and 3.24 uA once the
+   StrongARM's clock buffer went back to L = 0.15 (that one on the
+   comparator's schematic). The complement drivers
+   of the clock generator at L = 0.15 add the rest. About 2.3 uA is still
+   int1's output stage into vcm through the reset switches. wake, at
+   every corner and both temperatures, reads 0.35 to 0.72 us as before.
+
+The timing path's rows
+   ``signoff/skycid.toml`` now holds three project rows on loop_delay,
+   at every corner and at -40 and 85 C: rzw at least 60 ps after db,
+   the end of the DAC pulse at least 0.3 ns before p1e falls, and the
+   non-overlap of p1 and p2 at least 0.3 ns. On the drawn path they read
+   at worst 106 ps, 0.67 ns and 0.88 ns, all at fast_hot, and the loop
+   delay 25.36 to 26.36 ns.
+
+CPU with seven extractions
+   ``signoff sim signoff/skycid.toml dc --corner tt --samples 0 -j 1``
+   (one run, +0.4 and -0.4 FS) took 267 s of CPU (285 s of wall time) on
+   the seven merged extractions, with seven other simulations running on
+   the eight cores, against 222 s with four blocks drawn on a quieter
+   machine. ``.ci/run`` on a clean clone of 257d168 (CI=true, no HOME, a
+   PATH of the system's directories alone) took 1217 s of wall time
+   (``make check`` 1197 s) and 82.7 CPU-minutes by bash ``times`` (81 min
+   35 s user, 1 min 9 s system), while the runs outside CI below shared
+   the machine. Every configuration ended SIGNOFF PASS and all eleven
+   faults were caught. The three new block configurations took seconds
+   each.
+
+DC gain on the drawn path
+   dc's bitstream means at tt moved from 0.39952 / -0.40048 to 0.39663 /
+   -0.39808, and the model's from 0.40192 to 0.39886, so the two still
+   agree within 0.0022 FS. The RZ pulse is now 24.55 to 24.75 ns wide
+   (loop_delay, both decisions, all corners) against 24.49 to 24.59 ns on
+   the schematics of the timing path, and the DAC charge of each pulse
+   grows with its width. The model's own timing run reads 24.51 ns at tt
+   against 24.45 ns before. The rest of the shift (about 0.7 % in all)
+   was not traced. dc_accuracy keeps 0.025 FS of its 0.03 FS.
+
+Peak SNDR on the drawn path
+   The peak SNDR stretch row reads 69.34, 68.11 and 67.84 dB at tt,
+   slow_cold and fast_hot (spreads 0.37, 0.64 and 0.38 dB, CI run of
+   257d168), so it misses by 0.16 dB at fast_hot, where it kept 0.06 dB
+   with the timing path on its schematics. The three attempts of the last
+   step (``make peak-sndr-attempts``) were not repeated on these
+   parameters. The row gates nothing and stands in ``signoff/pending``.
+
+The drawn modulator outside CI
+   These runs took the seven merged extractions of 257d168 (a copy of the
+   working tree, ``extra/crossings.toml``), with CI and each other
+   sharing the eight cores.
+
+   The short benches at the three crossings, at -40 and 85 C
+   (``signoff sim extra/crossings.toml int1_loop int1_noise
+   bias_startup``, then ``loop_delay int2_loop``, ``--corner
+   fast_low_supply,slow_fast_passives,fast_slow_passives --at
+   temp=-40,85``, the targets of ``make crossings``) and dc once per
+   crossing (``--samples 0``): every row holds.
+
+   ==============================  =======  ===========================  ============
+   Figure (bench)                  Worst    Where                        Limit
+   ==============================  =======  ===========================  ============
+   delay_ns (loop_delay)           26.36    slow_fast_passives, 85 C     22.0 to 26.9
+   \                               25.36    fast_slow_passives, -40 C
+   sample_margin_ns (loop_delay)   0.67     fast_slow_passives, -40 C    >= 0.3
+   rzw_after_db_ns (loop_delay)    0.106    fast_slow_passives, 85 C     >= 0.06
+   gap_ns (loop_delay)             0.88     fast_slow_passives, -40 C    >= 0.3
+   ugbw_mhz (int1_loop)            85.8     fast_slow_passives, 85 C     >= 60
+   pm_deg (int1_loop)              71.7     fast_low_supply, 85 C        >= 60
+   cm_pm_deg (int1_loop)           64.6     slow_fast_passives, 85 C     >= 45
+   noise_uv (int1_noise)           34.3     fast_slow_passives, 85 C     <= 45
+   pm_deg (int2_loop)              79.8     fast_slow_passives, 85 C     >= 60
+   cm_pm_deg (int2_loop)           82.7     fast_slow_passives, -40 C    >= 45
+   iref_ua (bias_startup)          8.77     fast_slow_passives, -40 C    >= 2
+   error_fs (dc)                   0.0043   slow_fast_passives, -40 C    <= 0.03
+   power_mw (dc)                   2.33     fast_slow_passives, 85 C
+   ==============================  =======  ===========================  ============
+
+   The timing path does not see the passives, so loop_delay at
+   slow_fast_passives and fast_slow_passives reads as at slow_cold and
+   fast_hot. dc took 261 s of CPU a run at the crossings.
+
+   The mismatch runs at tt, -40 and 85 C (``signoff sim
+   extra/crossings.toml loop_delay --corner tt --at temp=-40,85 --samples
+   30``, and the same for int1_loop, the two halves of ``make mismatch``),
+   30 samples beside each plain run: the loop delay spans 25.68 to
+   25.82 ns (sigma 0.013 ns), the pulse end comes at least 0.93 ns before
+   p1e falls, rzw at least 82 ps after db, the non-overlap gap is at least
+   1.19 ns, and OTA1's UGBW spans 78.3 to 113.3 MHz (sigma 7.2 MHz at
+   -40 C, 4.3 MHz at 85 C) with phase margins of at least 77.7 degrees
+   differential and 67.4 degrees common mode. No sample misses a row.
+   loop_delay's 62 runs took 3102 s of CPU, int1_loop's 584 s.
+
+   The model bench at the crossings (``make model-crossings``):
+
+   ==========================  ===============  ==================  ==================
+   Figure                      fast_low_supply  slow_fast_passives  fast_slow_passives
+   ==========================  ===============  ==================  ==================
+   sndr_db                     68.03            67.56               66.32
+   peak_sndr_db                68.03            67.56               67.77
+   stage2_ratio                0.9746           0.9946              0.9833
+   ==========================  ===============  ==================  ==================
+
+   stage2_ratio misses its 0.98 at fast_low_supply, the crossing that
+   nothing in CI visits, and stands in ``signoff/pending``; it is the
+   figure that the three attempts above moved at fast_hot. The peak SNDR
+   stretch row misses at two crossings.
+
+   The 1024-clock sine transient at slow_fast_passives, -40 C (``make
+   sine``, -6 dBFS, three tone cycles) took 1824 s of CPU (2134 s of wall
+   time) on the seven extractions. OTA1's outputs swing up to 0.33 V and
+   OTA2's up to 0.24 V from vcm, within the 0.45 V a side that both are
+   sized for, and the bitstream follows the tone with a gain of 0.992.
+   The rough SNDR from the 1024 decisions reads 49.9 dB, against 67.6 dB
+   in the schematic run. A run of the same deck half an hour earlier, on
+   the comparator's clock buffer and the clock generator's complement
+   drivers at L = 0.18, read 44.2 dB with swings of 0.35 and 0.27 V. The
+   same estimate on 32 model records of 1024 clocks with this crossing's
+   block parameters (``make sine-spread``, ``extra/sine_record_spread.py``)
+   spreads from 41.4 to 74.2 dB (mean 65.1 dB, sigma 8.0 dB), since the
+   tone's window leaves few noise bins in the band, so one record cannot
+   tell the drawn modulator from the schematic one. The 8-seed model
+   SNDR at this crossing is 67.56 dB. A longer transient, which could,
+   was not run.
+

@@ -92,7 +92,8 @@ the row says so and the item stands in ``signoff/pending``.
      - The sample margin was set against ``rzw`` instead of the DAC node.
      - minor
      - The margin runs from the DAC node's 50 % point to the fall of p1e.
-     - loop_delay prints ``sample_margin_ns`` for both decisions.
+     - loop_delay prints ``sample_margin_ns`` for both decisions, and the
+       project row pulse_end_margin holds it at 0.3 ns or more.
    * - R10
      - bias_startup's bar of 2 uA passes even if the start-up leg stays on.
      - minor
@@ -244,7 +245,10 @@ the row says so and the item stands in ``signoff/pending``.
      - pd gates the clock in the first gate of every clock input (the
        comparator's StrongARM and flip-flop clock inputs, the clock
        generator's input buffer).
-     - pd_current_typical and pd_current with the clock running.
+     - pd_current_typical and pd_current with the clock running. The
+       flip-flop fault (Xck1's pd input tied to clk) patches the drawn
+       comparator's schematic and layout alike and fails
+       pd_current_typical.
    * - R25
      - A circuit fault rebuilt with ``make gds`` never reaches the
        simulation once its block is simulated from a merged extraction.
@@ -255,10 +259,10 @@ the row says so and the item stands in ``signoff/pending``.
      - Circuit faults take ``build = "make netlists"`` (every drawn block's
        GDS, Magic's extraction and the finger merge). Layout slips that only
        LVS must catch keep ``make gds``.
-     - The fault list of ``signoff run signoff/skycid.toml``: the start-up
-       and Cd2 faults, each in a drawn block, fail bias_startup and
-       sndr_typical. Each block's configuration catches its layout slip by
-       LVS.
+     - The fault list of ``signoff run signoff/skycid.toml``: the start-up,
+       Cd2 and flip-flop faults, each in a drawn block, fail bias_startup,
+       sndr_typical and pd_current_typical. Each block's configuration
+       catches its layout slip by LVS.
    * - R26
      - bias_startup read XMS1's current through a device probe, which finds
        no vector in an extraction, so every run of the drawn bias would be
@@ -280,9 +284,11 @@ the row says so and the item stands in ``signoff/pending``.
        simulates. The project row stage2_ratio holds gain2_dac / gain2_in
        within 2 % of Cd2 (vrefp - vrefn) / Cs2 at every corner. The rzdac
        row is the DAC's on-current against a bench-side kit unit.
-     - capdac_charge in ``signoff/capdac.toml`` and stage2_ratio in
-       ``signoff/skycid.toml``. The rzdac row comes with the drawn timing
-       path, the next step.
+     - capdac_charge in ``signoff/capdac.toml``, stage2_ratio in
+       ``signoff/skycid.toml`` and rzdac_current in ``signoff/rzdac.toml``.
+       A resistor drawn 1 % long was tried once by hand: LVS refused it,
+       and with the netlist edited to that length the rzdac row missed at
+       85 C and passed at -40 C (design notes).
    * - R28
      - A clock-generator row on p1e to p2 measures the outermost edges,
        while the gaps that keep switches from shorting a node are shorter.
@@ -292,8 +298,10 @@ the row says so and the item stands in ``signoff/pending``.
      - The clockgen row is the smallest of the four node-sharing gaps with
        int2's and the capdac's gate loads as stand-ins. The comparator's
        and the clock generator's rows run at -40 and 85 C.
-     - Not built yet: both blocks are drawn in the next step, with these
-       rows in their own configurations.
+     - clockgen_gap in ``signoff/clockgen.toml`` and comparator_rzw_margin
+       in ``signoff/comparator.toml``, both at every corner at -40 and
+       85 C, and the project rows rzw_after_db and nonoverlap_gap on
+       loop_delay in ``signoff/skycid.toml``.
    * - R29
      - Step 4 printed 125 to 143 CPU-minutes on the slower machines
        against 150, so a small growth of dc spends the room.
@@ -303,5 +311,5 @@ the row says so and the item stands in ``signoff/pending``.
        and run at the corners' own temperatures where a locked row already
        covers both. dc's CPU is timed before and after the extractions.
      - The CPU line of ``.ci/run`` on a clean clone, and dc's CPU per run
-       before and after the three extractions, in the README and the
+       with four and with seven blocks extracted, in the README and the
        design notes.

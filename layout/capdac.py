@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from devices import bar, drop, middle, mim, mirrored, mos, rect, ring, riser, to_rail, via, wire, write_cell
+from devices import bar, drop, gate_stub, mim, mirrored, mos, rect, ring, riser, to_rail, via, wire, write_cell
 
 # Floorplan (um): the s2p half lies left of x = 0 and is mirrored to make the s2n half. From the bottom: the Cd2
 # row with a dummy unit at each end, the NMOS ring (gate logic at the outer end, switches beside the axis, gate
@@ -48,13 +48,6 @@ def track(cell, y, x0, x1):
     return wire(cell, "m2", x0, y, x1, y + TRACK)
 
 
-def stub(cell, device, y):
-    """Gate strap to the track at y, by met1 and one via."""
-    x, strap = middle(device["gate"]), device["gate"]
-    wire(cell, "m1", x - 0.15, min(strap.bottom, y), x + 0.15, max(strap.top, y + TRACK))
-    via(cell, db.DBox(x - 0.15, y, x + 0.15, y + TRACK), "m1", "m2")
-
-
 def landing(cell, x, y):
     drop(cell, x, db.DBox(0, y, 0, y + TRACK))
 
@@ -98,9 +91,9 @@ def logic(cell):
 
     # gates
     for device, name in ((nor_m, "x"), (nor_n, "p2b"), (nand_n, "p2"), (nand_m, "x")):
-        stub(cell, device, NMOS_TRACKS[name])
+        gate_stub(cell, device, NMOS_TRACKS[name])
     for device, name in ((nor_p, "p2b"), (nor_q, "x"), (nand_p, "p2"), (nand_q, "x")):
-        stub(cell, device, PMOS_TRACKS[name])
+        gate_stub(cell, device, PMOS_TRACKS[name])
 
 
 def switches(cell):
@@ -139,9 +132,9 @@ def switches(cell):
 
     # gates: g1 and g2 from the logic, the phases from the tracks
     for device, name in zip(row_n, ("g1", "p1", "p1", "p2")):
-        stub(cell, device, NMOS_TRACKS[name])
+        gate_stub(cell, device, NMOS_TRACKS[name])
     for device, name in zip(row_p, ("g2", "p1b", "p1b", "p2b")):
-        stub(cell, device, PMOS_TRACKS[name])
+        gate_stub(cell, device, PMOS_TRACKS[name])
 
 
 def tracks(cell):

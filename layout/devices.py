@@ -379,6 +379,13 @@ def middle_y(shape):
     return grid(shape.center().y)
 
 
+def gate_stub(cell, device, y, height=0.4):
+    """Gate strap to the met2 track at y, by met1 and one via."""
+    x, strap = middle(device["gate"]), device["gate"]
+    wire(cell, "m1", x - 0.15, min(strap.bottom, y), x + 0.15, max(strap.top, y + height))
+    via(cell, db.DBox(x - 0.15, y, x + 0.15, y + height), "m1", "m2")
+
+
 def to_rail(cell, columns, y):
     """Run met1 columns up or down to a rail edge at y."""
     for column in columns:

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from devices import bar, drop, middle, mirrored, mos, pad, rect, resistor, riser, tap, to_rail, via, wire, write_cell
+from devices import bar, drop, gate_stub, mirrored, mos, pad, rect, resistor, riser, tap, to_rail, via, wire, write_cell
 
 # Floorplan (um): the p half (d, xp) lies left of x = 0 and is mirrored to make the n half. From the bottom: the
 # Rdac row as int1's Rin row, a p-tap strip, the NMOS row, a channel of gate tracks, the PMOS row and an n-tap
@@ -43,13 +43,6 @@ def track(cell, name, x0, x1):
     return wire(cell, "m2", x0, TRACKS[name], x1, TRACKS[name] + TRACK)
 
 
-def stub(cell, device, name):
-    """Gate strap to its channel track, by met1 and one via."""
-    x, strap, y = middle(device["gate"]), device["gate"], TRACKS[name]
-    wire(cell, "m1", x - 0.15, min(strap.bottom, y), x + 0.15, max(strap.top, y + TRACK))
-    via(cell, db.DBox(x - 0.15, y, x + 0.15, y + TRACK), "m1", "m2")
-
-
 def output(cell, x, name, lower, upper):
     """Drain bars of an NMOS and a PMOS group to a riser that lands on the track of their net."""
     bar(cell, lower, NMOS_Y + DRAIN_BAR, reach=[x + 0.2])
@@ -79,7 +72,7 @@ def switches(cell):
     riser(cell, VCM_X, NMOS_Y + VCM_BAR, PMOS_Y + VCM_BAR + 0.5)
 
     for device, name in ((vcm_n, "rzwb"), (ref_n, "refn"), (vcm_p, "rzwd"), (ref_p, "sel_other")):
-        stub(cell, device, name)
+        gate_stub(cell, device, TRACKS[name])
 
 
 def decode(cell):
@@ -111,7 +104,7 @@ def decode(cell):
     for device, name in ((rzwb_n, "rzw"), (rzwb_p, "rzw"), (rzwd_n, "rzwb"), (rzwd_p, "rzwb"), (nand_d, "d"),
                          (pull_d, "d"), (nand_rzw, "rzw"), (pull_rzw, "rzw"), (refn_n, "sel_own"),
                          (refn_p, "sel_own")):
-        stub(cell, device, name)
+        gate_stub(cell, device, TRACKS[name])
 
 
 def tracks(cell):

@@ -33,86 +33,76 @@ non-overlapping phases of stage 2 from the 50 % clock.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit fef2c78
+The figures below come from `.ci/run` on a clean clone of commit 257d168
 (`signoff run` on every configuration, SIGNOFF PASS), at the corners of
-`signoff/skycid.limits.toml`. int1, int2, the capacitive DAC and the bias
-are drawn, and every bench simulates their extractions (Magic, capacitance
-only) with the fingers merged back into the schematic's devices. The RZ
-DAC, the comparator and the clock generator are still schematics. Rows
-marked "ext." hold every drawn block that the bench needs as its
-extraction, next to schematics of the blocks that are not drawn yet.
+`signoff/skycid.limits.toml`. Every block is drawn, and every transistor
+bench simulates the extractions of the blocks it holds (Magic, capacitance
+only) with the fingers merged back into the schematic's devices ("ext.").
 Temperatures are the corner's own for dc, pd_current and the model, and
 -40 C and 85 C for the rows that state both (worst of the two shown).
 
 | Row (bench) | Netlist | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| DC error at +0.4 / -0.4 FS (dc) | ext. | ≤ 0.03 FS | 0.0005 / 0.0005 | 0.0000 / 0.0005 | 0.0005 / 0.0010 |
-| DC error, 5 mismatch samples at tt (dc) | ext. | ≤ 0.03 FS | worst 0.0043 | | |
-| Bitstream mean at +0.4 / -0.4 FS (dc) | ext. | | 0.39952 / -0.40048 | 0.40000 / -0.40048 | 0.39952 / -0.39904 |
-| Power at 1.8 V, with reference current (dc) | ext. | ≤ 6 mW | 1.83 mW | 1.12 mW at 1.62 V | 2.92 mW at 1.98 V |
-| Clock edge to DAC 50 % point (loop_delay) | ext. | 22.0 to 26.9 ns | 25.15 to 25.20 | 25.53 to 25.56 | 24.94 to 25.01 |
-| DAC pulse end to p1e fall (loop_delay) | ext. | | ≥ 0.84 ns | ≥ 1.36 ns | ≥ 0.61 ns |
-| rzw rise after db (loop_delay) | ext. | | ≥ 0.081 ns | ≥ 0.123 ns | ≥ 0.062 ns |
+| DC error at +0.4 / -0.4 FS (dc) | ext. | ≤ 0.03 FS | 0.0034 / 0.0019 | 0.0053 / 0.0034 | 0.0014 / 0.0014 |
+| DC error, 5 mismatch samples at tt (dc) | ext. | ≤ 0.03 FS | worst 0.0077 | | |
+| Bitstream mean at +0.4 / -0.4 FS (dc) | ext. | | 0.39663 / -0.39808 | 0.39471 / -0.39663 | 0.39856 / -0.39856 |
+| Power at 1.8 V, with reference current (dc) | ext. | ≤ 6 mW | 1.87 mW | 1.16 mW at 1.62 V | 2.96 mW at 1.98 V |
+| Clock edge to DAC 50 % point (loop_delay) | ext. | 22.0 to 26.9 ns | 25.71 to 25.79 | 26.35 to 26.36 | 25.36 to 25.46 |
+| DAC pulse end to p1e fall (loop_delay) | ext. | ≥ 0.3 ns | 0.97 | 1.60 | 0.67 |
+| rzw rise after db (loop_delay) | ext. | ≥ 0.06 ns | 0.122 | 0.166 | 0.106 |
+| Non-overlap of p1 and p2 (loop_delay) | ext. | ≥ 0.3 ns | 1.20 | 1.80 | 0.88 |
 | OTA1 UGBW in its integrator (int1_loop) | ext. | ≥ 60 MHz | 88.6 | 67.2 | 113.8 |
 | OTA1 phase margin (int1_loop) | ext. | ≥ 60° | 78.7 | 85.7 | 70.9 |
 | OTA1 common-mode margin (int1_loop) | ext. | ≥ 45° | 68.1 | 70.6 | 64.9 |
 | Input noise, 10 Hz to 160 kHz at 85 C, .noise estimate (int1_noise) | ext. | ≤ 45 µV rms | 32.5 | 34.5 | 30.3 |
-| OTA2 phase margin in p2 (int2_loop) | ext. | ≥ 60° | 80.7 | 86.5 | 77.1 |
-| OTA2 common-mode margin in p2 (int2_loop) | ext. | ≥ 45° | 82.9 | 86.3 | 82.3 |
+| OTA2 phase margin in p2 (int2_loop) | ext. | ≥ 60° | 80.8 | 86.3 | 77.3 |
+| OTA2 common-mode margin in p2 (int2_loop) | ext. | ≥ 45° | 82.9 | 86.1 | 82.4 |
 | Bias current 5 µs after a 1 µs and a 100 µs ramp (bias_startup) | ext. | ≥ 2 µA | 8.85 | 6.83 | 11.57 |
-| Power-down current from vdd, vrefp and vrefn, clock running (pd_current) | ext. | ≤ 1 µA at tt, ≤ 10 µA | 0.035 µA | 0.001 µA | 9.47 µA |
+| Power-down current from vdd, vrefp and vrefn, clock running (pd_current) | ext. | ≤ 1 µA at tt, ≤ 10 µA | 0.020 µA | 0.008 µA | 3.86 µA |
 | Wake-up time, pd falling to bias and CMFB settled (wake) | ext. | ≤ 5 µs | 0.54 | 0.72 | 0.41 |
-| Model SNDR, -6 dBFS, 160 kHz, mean ± std over 8 seeds (model) | ext. | ≥ 62 dB | 68.1 ± 0.3 | 66.5 ± 0.4 | 67.9 ± 0.4 |
-| Model SNDR loss, theta 0.45 or 0.55 (model) | ext. | ≤ 3 dB | 0.15 | 0.69 | -0.01 |
-| Model alias rejection at fs - 100 kHz, stretch (model) | ext. | ≥ 40 dB | 46.3 | 46.4 | 46.2 |
-| Model peak SNDR, mean ± std over 8 seeds at the peak level, stretch (model) | ext. | ≥ 68 dB | 69.1 ± 0.3 | 68.3 ± 0.3 | 68.1 ± 0.3 |
-| Stage-2 ratio gain2_dac / gain2_in against Cd2 (vrefp - vrefn) / Cs2 (model) | ext. | 1 ± 0.02 | 0.989 | 0.998 | 0.984 |
-| Stage-2 leak a clock, free decay (model, no row) | ext. | | 0.0021 | 0.0013 | 0.0016 |
-| Model mean at +0.4 / -0.4 FS (model) | ext. | | 0.40192 / -0.40192 | 0.40283 / -0.40283 | 0.40132 / -0.40132 |
-| Model against transistors, mean at ±0.4 FS (goal model_agreement_fs) | ext. | ≤ 0.02 FS | 0.0024 | | |
+| Model SNDR, -6 dBFS, 160 kHz, mean ± std over 8 seeds (model) | ext. | ≥ 62 dB | 68.1 ± 0.4 | 67.0 ± 0.6 | 67.7 ± 0.4 |
+| Model SNDR loss, theta 0.45 or 0.55 (model) | ext. | ≤ 3 dB | 0.43 | 0.03 | 0.50 |
+| Model alias rejection at fs - 100 kHz, stretch (model) | ext. | ≥ 40 dB | 46.3 | 46.4 | 46.3 |
+| Model peak SNDR, mean ± std over 8 seeds at the peak level, stretch (model) | ext. | ≥ 68 dB | 69.3 ± 0.4 | 68.1 ± 0.6 | **67.8 ± 0.4** |
+| Stage-2 ratio gain2_dac / gain2_in against Cd2 (vrefp - vrefn) / Cs2 (model) | ext. | 1 ± 0.02 | 0.990 | 0.997 | 0.982 |
+| Stage-2 leak a clock, free decay (model, no row) | ext. | | 0.0027 | 0.0012 | 0.0020 |
+| Model mean at +0.4 / -0.4 FS (model) | ext. | | 0.39886 / -0.39868 | 0.39664 / -0.39670 | 0.39976 / -0.39982 |
+| Model against transistors, mean at ±0.4 FS (goal model_agreement_fs) | ext. | ≤ 0.02 FS | 0.0022 | | |
 | Decimator bench mismatches / unknown outputs, four modes (decimator_tb) | RTL | 0 / 0 | 0 / 0 | | |
 | Decimator slack at ss and ff Liberty, 5 % derate (decimator_flow) | routed | ≥ 0 ns | 0.813 / 0.259 | | |
 | Decimator routing violations (decimator_flow) | routed | 0 | 0 | | |
 
-The pd_current, wake and stage2_ratio rows are the project's own
-(`signoff/skycid.toml`), as is sndr_typical, a tt-only copy of the sndr row
-that the planted Cd2 fault aims at. The noise figure is an estimate from
-`.noise`, since ngspice has no periodic noise analysis. Every model figure
-is the mean over 8 seeds (tone phase, noise, jitter and capacitor errors),
-with block parameters from the model bench's own runs at each corner. The
-stage-2 leak now comes from a free decay of the drawn int2 and is positive
-at every corner, where the former least-squares fit read it negative; with
-it the peak SNDR stretch row is met at every corner, by 0.06 dB at
-fast_hot (design notes). The same records give the SNDR in the band of each
-oversampling ratio, with no row:
+The pd_current, wake, stage2_ratio, rzw_after_db, pulse_end_margin and
+nonoverlap_gap rows are the project's own (`signoff/skycid.toml`), as is
+sndr_typical, a tt-only copy of the sndr row that the planted Cd2 fault
+aims at. The noise figure is an estimate from `.noise`, since ngspice has
+no periodic noise analysis. Every model figure is the mean over 8 seeds
+(tone phase, noise, jitter and capacitor errors), with block parameters
+from the model bench's own runs at each corner. The peak SNDR stretch row
+misses by 0.16 dB at fast_hot, less than one record's spread, and stands in
+`signoff/pending`; a stretch row gates nothing. The same records give the
+SNDR in the band of each oversampling ratio, with no row:
 
 | Model SNDR at -6 dBFS (peak over level), mean of 8 seeds | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| OSR 32, 320 kHz | 54.9 (56.9) | 53.1 (56.2) | 55.1 (55.1) |
-| OSR 64, 160 kHz | 68.1 (69.1) | 66.5 (68.3) | 67.9 (68.1) |
-| OSR 128, 80 kHz | 75.7 (80.3) | 75.5 (79.9) | 75.8 (78.7) |
-| OSR 256, 40 kHz | 79.3 (84.2) | 79.5 (84.4) | 79.5 (84.2) |
+| OSR 32, 320 kHz | 54.8 (57.2) | 53.3 (56.1) | 54.9 (54.9) |
+| OSR 64, 160 kHz | 68.1 (69.3) | 67.0 (68.1) | 67.7 (67.8) |
+| OSR 128, 80 kHz | 75.9 (80.3) | 75.6 (80.2) | 75.3 (78.1) |
+| OSR 256, 40 kHz | 79.9 (84.4) | 79.7 (84.5) | 79.0 (84.1) |
 
-signoff's own table marks the rows "met on the schematic" wherever a bench
-also holds a block that is not drawn yet; the drawn blocks in them are
-their extracted netlists. Every planted fault was caught (eight in all: four
-in `signoff/skycid.toml`, one layout slip in each block's configuration).
-The run took 698 s of wall time on eight cores with nothing else running
-(`make check` 676 s) and 56.0 CPU-minutes as `.ci/run` prints them (bash
-`times`: 55 min 6 s user and 58 s system in its children), within the 150
-CPU-minutes that lets a machine with two cores land it. The skycid
-configuration took about 10 minutes of it, and each block's configuration 5 to
-11 s. It ran with a PATH of the system's own directories alone, so the
-Python packages came from the virtual environment that `.ci/run` makes. A
-second clean-clone run, of a434689 (documents, plots and a Makefile comment
-on top),
-gave identical values in every configuration in 720 s of wall time and
-59.5 CPU-minutes (58 min 33 s user, 58 s system).
+Every planted fault was caught (eleven in all: four in
+`signoff/skycid.toml`, one layout slip in each block's configuration).
+The run took 1217 s of wall time on eight cores that it shared with the
+runs outside CI below (`make check` 1197 s) and 82.7 CPU-minutes as
+`.ci/run` prints them (bash `times`: 81 min 35 s user and 1 min 9 s system
+in its children), within the 150 CPU-minutes that lets a machine with two
+cores land it. It ran with a PATH of the system's own directories alone,
+so the Python packages came from the virtual environment that `.ci/run`
+makes.
 
 ### Layout
 
-Four of the seven blocks are drawn: int1, int2, the capacitive DAC and the
-bias. Each has a short klayout.db script (`layout/BLOCK.py`) that places
+All seven blocks are drawn. Each has a short klayout.db script (`layout/BLOCK.py`) that places
 and wires its devices on explicit coordinates and writes
 `build/gds/BLOCK.gds`. The device shapes (MOS with fingers and dummies,
 res_high_po segments at the kit's widths, MIM units, taps, rings, vias and
@@ -161,6 +151,32 @@ NMOS stand in one row with M1 in the middle of M2A to M2D, each device two
 fingers at one spacing, and XRS beside them as four 2.85 µm segments with a
 dummy at each end. The start-up node st is labelled for bias_startup.
 
+![rzdac layout](doc/rzdac_layout.png)
+
+`layout/rzdac.py` draws the RZ DAC, 93.4 µm by 33.4 µm. Rdac lies along the
+bottom as int1's Rin row does, four horizontal 1.41 µm by 85.7 µm segments
+(dummy, P, N, dummy), so that the macro can put it beside Rin. The switches
+and the decode sit above in one NMOS and one PMOS row, the P half drawn once
+and mirrored. Each half's select line drives the other half's PMOS switch,
+so the two cross on the axis.
+
+![comparator layout](doc/comparator_layout.png)
+
+`layout/comparator.py` draws the comparator, 62.0 µm by 52.7 µm, in three
+rows of hand-drawn gates: the StrongARM with its clock buffer and the SR
+latch at the bottom, the decision flip-flop beside the rzw replica in the
+middle, the flip-flop clock and the reset synchroniser at the top. The
+input pair is split A B T B A around the tail with dummy ends, the latch
+and precharge devices and the output buffers are mirrored about the tail,
+and xp/xn and outa/outb run on neighbouring tracks between vss shields.
+
+![clockgen layout](doc/clockgen_layout.png)
+
+`layout/clockgen.py` draws the clock generator, 64.4 µm by 25.7 µm: the
+input gate and delay chain in the lower row, phase 2's path in the upper
+row, drawn once and mirrored for phase 1. Only the two feedback lines
+cross the axis, on met2 and met4, with equal lengths.
+
 Magic extracts every finger as a device of its own. `make netlists`
 extracts every drawn block (`extra/magic.toml`) and merges each device's
 fingers back into the schematic's devices, keeping every wiring capacitor
@@ -179,23 +195,27 @@ layout script that LVS catches.
 | `int2.toml` | OTA2 phase margin in p2, corner temperature (°) | ≥ 60 | 79.5 | 91.5 | 76.1 |
 | `capdac.toml` | Charge per DAC step over (vrefp - vrefn) times Cd2 as extracted | 1 ± 0.02 | 1.005 | 1.003 | 1.008 |
 | `bias.toml` | bias_startup, 5 µs after both ramps (µA, worst of -40 and 85 C) | ≥ 2 | 8.85 | 6.83 | 11.57 |
+| `rzdac.toml` | On-current into a held virtual ground over that of one kit res_high_po unit at 0.4 V (worst side and decision, -40 and 85 C) | 1 ± 0.015 | 0.9943 | 0.9943 | 0.9939 |
+| `comparator.toml` | rzw rise after db, ±1 mV inputs (ps, worst of -40 and 85 C) | ≥ 60 | 109.3 | 143.5 | 84.9 |
+| `clockgen.toml` | Smallest of the four node-sharing gaps, int2 and capdac gate stand-ins (ns, worst of -40 and 85 C) | ≥ 0.3 | 1.04 | 1.58 | 0.75 |
 
 ### Runs outside CI
 
-The crossings, 30-sample mismatch runs and a 1024-clock sine transient are
-make targets (`extra/crossings.toml`). They were run on the schematic, and
-the short benches at the crossings again on the extracted int1. Every row
-holds at every crossing. At slow_fast_passives, -40 C, a -6 dBFS sine swings
-OTA1's outputs up to 0.35 V and OTA2's up to 0.25 V from vcm, within the
-0.45 V a side that both are sized for. The model bench at the three
-crossings (`make model-crossings`, extracted int1) gives an SNDR of 65.8 to
-68.6 dB, and at slow_fast_passives a peak |v1| of 0.66 V and |v2| of 0.48 V
-differential, half of which agrees with the sine transient within 3 %.
-These runs were made before the power-down devices, the merged-finger
-netlist, the 8-seed model and the drawn int2, capdac and bias, and were not
-repeated with them. `make peak-sndr-attempts` runs the model alone with one
-block parameter changed at a time, at the corners of the last signoff run.
-The results, failures included, are in `doc/design_notes.rst`.
+The crossings, 30-sample mismatch runs, the model at the crossings and a
+1024-clock sine transient are make targets (`extra/crossings.toml`), run on
+the seven extractions of 257d168 and recorded in `doc/design_notes.rst`.
+Every transistor row holds at the three crossings at -40 and 85 C and in
+every mismatch sample, with the loop delay at 25.36 to 26.36 ns, rzw at
+least 82 ps after db and OTA1's UGBW at least 78 MHz. The model at the
+crossings gives an SNDR of 66.3 to 68.0 dB, but stage2_ratio reads 0.9746
+at fast_low_supply against its 0.98, which `signoff/pending` lists. At
+slow_fast_passives, -40 C, a -6 dBFS sine swings OTA1's outputs up to
+0.33 V and OTA2's up to 0.24 V from vcm, within the 0.45 V a side that both
+are sized for. Its rough SNDR from 1024 decisions, 49.9 dB, lies inside the
+41 to 74 dB that the same estimate gives on model records of that length
+(`make sine-spread`). `make peak-sndr-attempts` runs the model alone
+with one block parameter changed at a time, at the corners of the last
+signoff run.
 
 ## Sign-off
 
@@ -208,7 +228,7 @@ means that everything that failed is an open item of `signoff/pending`.
 ## Commands
 
 On a fresh machine, `bash .ci/run` installs what the project needs, builds
-everything and runs every test and sign-off (about 12 minutes on eight
+everything and runs every test and sign-off (about 20 minutes on eight
 cores). `make sim` then runs the main job, the whole modulator at tt.
 
 | Command | What it does |
@@ -216,14 +236,16 @@ cores). `make sim` then runs the main job, the whole modulator at tt.
 | `bash .ci/run` | Installs the packages, then `make check`; prints its wall and CPU time |
 | `make sim` | Builds the drawn blocks' netlists, then runs the whole modulator at tt (the dc bench, +0.4 and -0.4 FS) through `signoff sim` |
 | `make check` | Builds the drawn blocks' netlists, runs the Python tests, then `signoff run` on each configuration in `signoff/` |
-| `make gds` | Draws every drawn block (int1, int2, capdac, bias) into `build/gds/BLOCK.gds` with `layout/BLOCK.py` |
+| `make gds` | Draws every block into `build/gds/BLOCK.gds` with `layout/BLOCK.py` |
 | `make netlists` | Draws them, extracts each with Magic and merges its fingers into `build/merged/BLOCK.spice` |
 | `make plots` | Renders `doc/BLOCK_layout.png` from the GDS files, and the model's plots in `doc/` from the last `signoff run` of `signoff/skycid.toml` (starting one if there is none) |
 | `make flow` | The decimator through the stock OpenROAD flow on sky130hd (`flow/run.py`, as the decimator_flow bench runs it) |
 | `make model-crossings` | The model bench at the three crossings (outside CI) |
 | `make crossings` | The short benches at the three crossings at -40 and 85 C, and dc once per crossing (outside CI) |
 | `make mismatch` | 30 fixed-seed mismatch samples of loop_delay and int1_loop at tt (outside CI) |
-| `make sine` | The 1024-clock -6 dBFS sine transient at slow_fast_passives, -40 C (outside CI, about an hour) |
+| `make mismatch-dc` | 30 fixed-seed mismatch samples of dc at tt (outside CI) |
+| `make sine` | The 1024-clock -6 dBFS sine transient at slow_fast_passives, -40 C (outside CI, about half an hour) |
+| `make sine-spread` | The sine bench's rough SNDR on 32 model records of its length, from the model-crossings run (outside CI) |
 | `make model-sensitivity` | How far the model's 8-seed means move when each block parameter moves by one unit in its last printed digit (outside CI) |
 | `make peak-sndr-attempts` | The model's peak SNDR with one block parameter changed at a time (outside CI) |
 

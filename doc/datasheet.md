@@ -103,52 +103,52 @@ stops at once, and pd overrides rst.
 ## Electrical characteristics
 
 Each figure names where it comes from. "CI" is `.ci/run` on a clean clone
-of commit fef2c78 (`signoff run signoff/skycid.toml`, the run recorded in
+of commit 257d168 (`signoff run signoff/skycid.toml`, the run recorded in
 the README), at the corners tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot
-(ff, 1.98 V, 85 C), and at -40 C and 85 C where a row asks for both. int1,
-int2, the capacitive DAC and the bias are simulated as their extracted
-layouts (Magic, capacitance only, fingers merged into the schematic's
-devices), and the RZ DAC, comparator and clock generator as schematics.
-The model figures come from `skycid/model.py` with block parameters that
-the model bench measures at the same corner, each the mean over 8 seeds.
-Typical is tt. The crossings (`make crossings`, `make model-crossings`)
-were run before the power-down devices, the 8-seed model and the drawn
-stage 2 and bias, and are in `doc/design_notes.rst`, not in this table.
+(ff, 1.98 V, 85 C), and at -40 C and 85 C where a row asks for both. Every
+block is simulated as its extracted layout (Magic, capacitance only,
+fingers merged into the schematic's devices). The model figures come from
+`skycid/model.py` with block parameters that the model bench measures at
+the same corner, each the mean over 8 seeds. Typical is tt. The crossings
+and mismatch runs outside CI are in `doc/design_notes.rst`, not in this
+table.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| SNDR, OSR 64 | -6 dBFS tone at 38.4 kHz, 160 kHz band, 2^16 points | 66.5 | 68.1 | 68.1 | dB | model, CI |
-| SNDR spread over seeds | one standard deviation of a single record | 0.31 | 0.31 | 0.39 | dB | model, CI |
-| Peak SNDR, OSR 64 | input levels -40 to 0 dBFS | 68.1 | 69.1 | 69.1 | dB | model, CI |
-| Peak SNDR spread over seeds | one standard deviation at the peak level | 0.25 | 0.32 | 0.33 | dB | model, CI |
-| SNDR, OSR 32 | -6 dBFS, 320 kHz band | 53.1 | 54.9 | 55.1 | dB | model, CI |
-| SNDR, OSR 128 | -6 dBFS, 80 kHz band | 75.5 | 75.7 | 75.8 | dB | model, CI |
-| SNDR, OSR 256 | -6 dBFS, 40 kHz band | 79.3 | 79.3 | 79.5 | dB | model, CI |
-| Peak SNDR, OSR 32 / 128 / 256 | input levels -40 to 0 dBFS | 55.1 / 78.7 / 84.2 | 56.9 / 80.3 / 84.2 | 56.9 / 80.3 / 84.4 | dB | model, CI |
-| SNDR loss for theta 0.45 or 0.55 against 0.5 | -6 dBFS, same seeds | -0.01 | 0.15 | 0.69 | dB | model, CI |
-| Alias rejection | tone at fs - 100 kHz against one at 100 kHz | 46.2 | 46.3 | 46.4 | dB | model, CI |
-| Largest stable input | SNDR within 10 dB of its peak, no OTA clipping in any seed | -2 | -1 | -1 | dBFS | model, CI |
-| Recovery from overload | 256 clocks at 1.5 FS DC, then 0, slowest seed | 17 | 27 | 27 | clocks | model, CI |
+| SNDR, OSR 64 | -6 dBFS tone at 38.4 kHz, 160 kHz band, 2^16 points | 67.0 | 68.1 | 68.1 | dB | model, CI |
+| SNDR spread over seeds | one standard deviation of a single record | 0.36 | 0.41 | 0.56 | dB | model, CI |
+| Peak SNDR, OSR 64 | input levels -40 to 0 dBFS | 67.8 | 69.3 | 69.3 | dB | model, CI |
+| Peak SNDR spread over seeds | one standard deviation at the peak level | 0.37 | 0.37 | 0.64 | dB | model, CI |
+| SNDR, OSR 32 | -6 dBFS, 320 kHz band | 53.3 | 54.8 | 54.9 | dB | model, CI |
+| SNDR, OSR 128 | -6 dBFS, 80 kHz band | 75.3 | 75.9 | 75.9 | dB | model, CI |
+| SNDR, OSR 256 | -6 dBFS, 40 kHz band | 79.0 | 79.9 | 79.9 | dB | model, CI |
+| Peak SNDR, OSR 32 / 128 / 256 | input levels -40 to 0 dBFS | 54.9 / 78.1 / 84.1 | 57.2 / 80.3 / 84.4 | 57.2 / 80.3 / 84.5 | dB | model, CI |
+| SNDR loss for theta 0.45 or 0.55 against 0.5 | -6 dBFS, same seeds | 0.03 | 0.43 | 0.50 | dB | model, CI |
+| Alias rejection | tone at fs - 100 kHz against one at 100 kHz | 46.3 | 46.3 | 46.4 | dB | model, CI |
+| Largest stable input | SNDR within 10 dB of its peak, no OTA clipping in any seed | -1 | -1 | -1 | dBFS | model, CI |
+| Recovery from overload | 256 clocks at 1.5 FS DC, then 0, slowest seed | 14 | 14 | 24 | clocks | model, CI |
 | Peak \|v1\| (o1p - o1n) | -6 dBFS, largest over seeds | 0.41 | 0.47 | 0.62 | V | model, CI |
-| Peak \|v2\| (o2p - o2n) | -6 dBFS, largest over seeds | 0.29 | 0.31 | 0.44 | V | model, CI |
-| Stage-2 leak | per clock, free decay of int2 | 0.0013 | 0.0021 | 0.0021 | | model bench, CI |
-| Stage-2 ratio gain2_dac / gain2_in | against Cd2 (vrefp - vrefn) / Cs2 | 0.984 | 0.989 | 0.998 | | model bench, CI |
-| Bitstream mean error at +0.4 and -0.4 FS DC | triangular window of 128 clocks after 16 | 0 | 0.0005 | 0.0010 | FS | transistors, CI |
-| Same, 5 fixed-seed mismatch samples | tt | 0.0005 | | 0.0043 | FS | transistors, CI |
-| Model against transistors, bitstream mean at ±0.4 FS | tt | | 0.0024 | | FS | model and transistors, CI |
-| Power, reference current included | tt 1.8 V; slow_cold 1.62 V; fast_hot 1.98 V | 1.12 | 1.83 | 2.92 | mW | transistors, CI |
-| Power-down current | pd high, clock running, from vdd, vrefp and vrefn | 0.001 | 0.035 | 9.47 | µA | transistors, CI |
+| Peak \|v2\| (o2p - o2n) | -6 dBFS, largest over seeds | 0.28 | 0.31 | 0.44 | V | model, CI |
+| Stage-2 leak | per clock, free decay of int2 | 0.0012 | 0.0027 | 0.0027 | | model bench, CI |
+| Stage-2 ratio gain2_dac / gain2_in | against Cd2 (vrefp - vrefn) / Cs2 | 0.982 | 0.990 | 0.997 | | model bench, CI |
+| Bitstream mean error at +0.4 and -0.4 FS DC | triangular window of 128 clocks after 16 | 0.0014 | 0.0034 | 0.0053 | FS | transistors, CI |
+| Same, 5 fixed-seed mismatch samples | tt | 0 | | 0.0077 | FS | transistors, CI |
+| Model against transistors, bitstream mean at ±0.4 FS | tt | | 0.0022 | | FS | model and transistors, CI |
+| Power, reference current included | tt 1.8 V; slow_cold 1.62 V; fast_hot 1.98 V | 1.16 | 1.87 | 2.96 | mW | transistors, CI |
+| Power-down current | pd high, clock running, from vdd, vrefp and vrefn | 0.008 | 0.020 | 3.86 | µA | transistors, CI |
 | Wake-up time | pd falling with rst high, until ib1 and ib2 are within 2 % and cm1 and cm2 within 10 mV | 0.35 | 0.54 | 0.72 | µs | transistors, CI |
 | Input resistance in power-down | each input to vcm | | 40 | | kΩ | design (Rin) |
-| Clock rise to DAC 50 % point | both decisions | 24.94 | 25.20 | 25.56 | ns | transistors, CI |
-| DAC pulse end to stage-2 sample | | 0.61 | 0.84 | | ns | transistors, CI |
+| Clock rise to DAC 50 % point | both decisions | 25.36 | 25.79 | 26.36 | ns | transistors, CI |
+| DAC pulse end to stage-2 sample | | 0.67 | 0.97 | | ns | transistors, CI |
+| rzw rise after db settles | both decisions | 0.106 | 0.122 | | ns | transistors, CI |
+| Non-overlap of p1 and p2 | both clock edges | 0.88 | 1.20 | | ns | transistors, CI |
 | OTA1 unity-gain bandwidth | in its integrator, -40 C and 85 C | 67.2 | 88.6 | 133.2 | MHz | transistors, CI |
 | OTA1 phase margin | differential | 70.9 | 78.7 | 89.6 | ° | transistors, CI |
 | OTA1 common-mode phase margin | | 64.9 | 68.1 | 71.6 | ° | transistors, CI |
 | Input-referred noise | 10 Hz to 160 kHz, 85 C, `.noise` estimate | 30.3 | 32.5 | 34.5 | µV rms | transistors, CI |
 | Same, to 80 kHz and to 40 kHz | 85 C, `.noise` estimate | 22.4, 17.1 | 23.9, 18.0 | 25.2, 18.9 | µV rms | transistors, CI |
-| OTA2 phase margin | in phase p2 | 77.1 | 80.7 | 92.5 | ° | transistors, CI |
-| OTA2 common-mode phase margin | in phase p2 | 82.3 | 83.4 | 88.6 | ° | transistors, CI |
+| OTA2 phase margin | in phase p2 | 77.3 | 80.8 | 92.7 | ° | transistors, CI |
+| OTA2 common-mode phase margin | in phase p2 | 82.4 | 83.4 | 88.7 | ° | transistors, CI |
 | Bias current after start-up | 1 µs and 100 µs supply ramps | 6.83 | 11.06 | 14.05 | µA | transistors, CI |
 
 The noise figures are estimates, since ngspice has no periodic noise
@@ -157,10 +157,12 @@ phase margins and bias current the tt value at 85 C is given, and for the
 wake-up time the slower tt figure (-40 C). A single model record
 scatters by the spread shown, so each model figure is the mean of 8 seeds
 run side by side. The peak SNDR meets the specification's 68 dB stretch
-goal at every corner, by 0.06 dB at fast_hot, well inside one record's
-spread. The power-down current is leakage, worst at fast_hot, 85 C, where
-the output stage of OTA1 and the logic that stays powered leak about
-9.5 µA (design notes).
+goal at tt and slow_cold and misses it by 0.16 dB at fast_hot, inside one
+record's spread. The power-down current is leakage, worst at fast_hot,
+85 C, where the output stage of OTA1 leaks about 2.3 µA into vcm and the
+logic that stays powered about 1.5 µA. The logic's PMOS are 0.18 µm long
+for this reason, except a few whose edges set the comparator's kickback
+and the stage-2 DAC gain (design notes).
 
 ## Typical performance
 
@@ -199,9 +201,9 @@ line. The model follows it within a few tenths of a dB.
 
 ## Layout
 
-Four blocks are drawn, each by a klayout.db script on the device shapes of
-`layout/devices.py`, and checked alone for DRC (the kit's KLayout deck and
-Magic), LVS and one row on bench stand-ins.
+All seven blocks are drawn, each by a klayout.db script on the device
+shapes of `layout/devices.py`, and checked alone for DRC (the kit's KLayout
+deck and Magic), LVS and one row on bench stand-ins.
 
 | Block | Size | Row on the block alone | Worst | Source |
 |---|---|---|---|---|
@@ -209,6 +211,9 @@ Magic), LVS and one row on bench stand-ins.
 | int2 | 87.4 µm × 88.7 µm | OTA2 phase margin in p2, ≥ 60° | 76.1° | extracted, CI |
 | capdac | 35.4 µm × 38.0 µm | charge per DAC step over (vrefp - vrefn) Cd2, 1 ± 0.02 | 1.008 | extracted, CI |
 | bias | 60.75 µm × 32.5 µm | current 5 µs after a supply ramp, ≥ 2 µA | 6.83 µA | extracted, CI |
+| rzdac | 93.36 µm × 33.39 µm | on-current over that of one kit resistor unit, 1 ± 0.015 | 0.9939 | extracted, CI |
+| comparator | 62.04 µm × 52.71 µm | rzw rise after db, ±1 mV inputs, ≥ 60 ps | 84.9 ps | extracted, CI |
+| clockgen | 64.36 µm × 25.71 µm | smallest node-sharing gap of the phases, ≥ 0.3 ns | 0.75 ns | extracted, CI |
 
 ![int1 layout](int1_layout.png)
 
@@ -225,6 +230,18 @@ The capacitive DAC (`layout/capdac.py`), with Cd2 and its dummies along the bott
 ![bias layout](bias_layout.png)
 
 The bias (`layout/bias.py`): the matched NMOS row with M1 in the middle, XRS in segments on the right, the PMOS mirror above.
+
+![rzdac layout](rzdac_layout.png)
+
+The RZ DAC (`layout/rzdac.py`): Rdac along the bottom in Rin's orientation with a dummy at each end, the switches and decode above, mirrored.
+
+![comparator layout](comparator_layout.png)
+
+The comparator (`layout/comparator.py`): the StrongARM and SR latch at the bottom, the flip-flop beside the rzw replica in the middle, the flip-flop clock and reset synchroniser at the top.
+
+![clockgen layout](clockgen_layout.png)
+
+The clock generator (`layout/clockgen.py`): the input gate and delay chain below, the two phase paths above, mirrored about the axis.
 
 ## Decimator
 
