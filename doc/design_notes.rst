@@ -1606,7 +1606,11 @@ CPU with seven extractions
    35 s user, 1 min 9 s system), while the runs outside CI below shared
    the machine. Every configuration ended SIGNOFF PASS and all eleven
    faults were caught. The three new block configurations took seconds
-   each.
+   each. A second clean clone, of 7df92d1 (documents, and the gate stub
+   of capdac.py and rzdac.py moved into devices.py with an empty XOR of
+   both GDS), gave identical values in every configuration in 1132 s of
+   wall time and 82.4 CPU-minutes (81 min 21 s user, 1 min 4 s system),
+   again beside the runs outside CI.
 
 DC gain on the drawn path
    dc's bitstream means at tt moved from 0.39952 / -0.40048 to 0.39663 /
@@ -1704,3 +1708,11 @@ The drawn modulator outside CI
    SNDR at this crossing is 67.56 dB. A longer transient, which could,
    was not run.
 
+
+   30 mismatch samples of dc at tt (``make mismatch-dc``, ``signoff sim
+   extra/crossings.toml dc --corner tt --samples 30``): every sample holds
+   dc_accuracy_mismatch. The worst error is 0.0087 FS (sample 25) against
+   0.03 FS; each sample's worse of +0.4 and -0.4 FS averages 0.0046 FS
+   with a spread of 0.0017 FS, and the means spread by 0.0025 and
+   0.0030 FS (sigma) at +0.4 and -0.4 FS. The 31 runs took 8511 s of CPU
+   (275 s a run) on the shared machine.

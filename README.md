@@ -98,7 +98,10 @@ runs outside CI below (`make check` 1197 s) and 82.7 CPU-minutes as
 in its children), within the 150 CPU-minutes that lets a machine with two
 cores land it. It ran with a PATH of the system's own directories alone,
 so the Python packages came from the virtual environment that `.ci/run`
-makes.
+makes. A second clean-clone run, of 7df92d1 (documents and one shared
+layout helper on top, GDS unchanged), gave identical values in every
+configuration in 1132 s of wall time and 82.4 CPU-minutes (81 min 21 s
+user, 1 min 4 s system).
 
 ### Layout
 
@@ -213,7 +216,8 @@ slow_fast_passives, -40 C, a -6 dBFS sine swings OTA1's outputs up to
 0.33 V and OTA2's up to 0.24 V from vcm, within the 0.45 V a side that both
 are sized for. Its rough SNDR from 1024 decisions, 49.9 dB, lies inside the
 41 to 74 dB that the same estimate gives on model records of that length
-(`make sine-spread`). `make peak-sndr-attempts` runs the model alone
+(`make sine-spread`). In 30 mismatch samples of dc at tt the worst error is
+0.0087 FS against 0.03 FS (`make mismatch-dc`). `make peak-sndr-attempts` runs the model alone
 with one block parameter changed at a time, at the corners of the last
 signoff run.
 
