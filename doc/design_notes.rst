@@ -1610,7 +1610,10 @@ CPU with seven extractions
    of capdac.py and rzdac.py moved into devices.py with an empty XOR of
    both GDS), gave identical values in every configuration in 1132 s of
    wall time and 82.4 CPU-minutes (81 min 21 s user, 1 min 4 s system),
-   again beside the runs outside CI.
+   again beside the runs outside CI. A third, of c8d3ca6, with nothing
+   else running, gave identical values in 1068 s of wall time and 91.3
+   CPU-minutes (90 min 2 s user, 1 min 13 s system); the cause of the
+   higher CPU on the quiet machine was not traced.
 
 DC gain on the drawn path
    dc's bitstream means at tt moved from 0.39952 / -0.40048 to 0.39663 /

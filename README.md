@@ -101,7 +101,11 @@ so the Python packages came from the virtual environment that `.ci/run`
 makes. A second clean-clone run, of 7df92d1 (documents and one shared
 layout helper on top, GDS unchanged), gave identical values in every
 configuration in 1132 s of wall time and 82.4 CPU-minutes (81 min 21 s
-user, 1 min 4 s system).
+user, 1 min 4 s system). A third, of c8d3ca6 (documents only on top), with
+nothing else running on the machine, gave identical values again in
+1068 s of wall time and 91.3 CPU-minutes (90 min 2 s user, 1 min 13 s
+system). Budget against this higher figure; why the quiet run spent more
+CPU than the shared ones was not traced.
 
 ### Layout
 
