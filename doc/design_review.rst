@@ -313,3 +313,10 @@ the row says so and the item stands in ``signoff/pending``.
      - The CPU line of ``.ci/run`` on a clean clone, and dc's CPU per run
        with four and with seven blocks extracted, in the README and the
        design notes.
+   * - R30
+     - The datasheet left the load on bs and the clock's duty cycle open,
+       and gave the model's overload recovery as the circuit's.
+     - minor
+     - Pins and operating conditions bound both. The row is marked as the
+       model's.
+     - None, documents only.

@@ -51,11 +51,11 @@ Modulator (`skycid`, `spice/skycid.spice`):
 | Pin | Direction | Description |
 |---|---|---|
 | vinp, vinn | input | Differential input, full scale ±0.8 V at a 0.9 V common mode |
-| clk | input | 20.48 MHz clock, 50 % duty |
+| clk | input | 20.48 MHz clock, 50 % duty within the tolerance of the operating conditions |
 | rst | input | Reset, active high. Shorts both integrators and holds the DAC at zero; released on a falling clock edge by an internal two-stage synchroniser |
 | pd | input | Power-down, active high, asynchronous, CMOS level. Turns the bias and both OTAs off, forces the internal reset and stops the clock inside the macro. Overrides rst |
 | vrefp, vrefn, vcm | input | References, nominally 1.3 V, 0.5 V and 0.9 V |
-| bs | output | Bitstream, 1 when the input is positive; changes after the falling clock edge |
+| bs | output | Bitstream, 1 when the input is positive, changing after the falling clock edge. bs is also the RZ DAC's select net and has no buffer, and every bench of the project leaves it unloaded. Load it with one logic input beside the macro (the decimator's). A larger load delays the DAC pulse toward the loop-delay limit, and the RZ window, which does not see that load, can then open on the previous decision |
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 
 Decimator (`sinc3`, `rtl/sinc3.sv`):
@@ -76,12 +76,26 @@ Decimator (`sinc3`, `rtl/sinc3.sv`):
 | Supply vdd | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -40 | 27 | 85 | °C |
 | Clock frequency | | 20.48 | | MHz |
+| Clock duty cycle (high time over period) | 49.5 | 50 | 50.5 | % |
 | Input common mode | | 0.9 | | V |
 | vrefp - vrefn | | 0.8 | | V |
 
 The references come from the system through a low impedance. Each DAC pulse
 draws 20 µA a side from vrefp and vrefn, so the benches drive them through
 50 Ω with 100 nF of decoupling.
+
+The RZ DAC pulse starts on the falling clock edge and ends on the next
+rising edge. A duty error therefore moves the loop delay by the same
+fraction of a period and changes the DAC charge, and with it the full
+scale, by twice that fraction. A 50.5 % clock, for example, delays the
+pulse start by 0.24 ns and shrinks the full scale by 1 %. At its slowest
+(slow_cold in CI) the rising edge reaches the DAC's 50 % point after
+26.36 ns, which leaves 0.54 ns, or 1.1 % of a period, to the
+specification's 26.9 ns. A high time that exceeds half the period by about
+1 % of the period would break that limit, so the duty cycle must stay
+within 50 ± 0.5 %, which keeps half of that room in hand. Every bench runs
+at exactly 50 %, and the tolerance comes from this arithmetic, not from a
+simulation at another duty cycle.
 
 ## Power-down
 
@@ -126,7 +140,7 @@ table.
 | SNDR loss for theta 0.45 or 0.55 against 0.5 | -6 dBFS, same seeds | 0.03 | 0.43 | 0.50 | dB | model, CI |
 | Alias rejection | tone at fs - 100 kHz against one at 100 kHz | 46.3 | 46.3 | 46.4 | dB | model, CI |
 | Largest stable input | SNDR within 10 dB of its peak, no OTA clipping in any seed | -1 | -1 | -1 | dBFS | model, CI |
-| Recovery from overload | 256 clocks at 1.5 FS DC, then 0, slowest seed | 14 | 14 | 24 | clocks | model, CI |
+| Recovery from overload | 256 clocks at 1.5 FS DC, then 0. Clocks until v1 and v2 are back inside the span that the same seed reaches with a -6 dBFS tone, and stay there. Slowest of 8 seeds | 14 | 14 | 24 | clocks | model only, CI |
 | Peak \|v1\| (o1p - o1n) | -6 dBFS, largest over seeds | 0.41 | 0.47 | 0.62 | V | model, CI |
 | Peak \|v2\| (o2p - o2n) | -6 dBFS, largest over seeds | 0.28 | 0.31 | 0.44 | V | model, CI |
 | Stage-2 leak | per clock, free decay of int2 | 0.0012 | 0.0027 | 0.0027 | | model bench, CI |
@@ -163,6 +177,14 @@ record's spread. The power-down current is leakage, worst at fast_hot,
 logic that stays powered about 1.5 µA. The logic's PMOS are 0.18 µm long
 for this reason, except a few whose edges set the comparator's kickback
 and the stage-2 DAC gain (design notes).
+
+The overload recovery is the model's figure alone, and no requirement sets
+it. During an overload both integrators sit at their output rails. The
+model clips each integrator at its swing limit and lets it leave the limit
+on the next step, while an OTA driven to its rail needs time to return to
+its linear range, so on transistors the integrators recover more slowly
+than the model's figure. Neither CI nor the runs outside it drive the
+transistor modulator into overload.
 
 ## Typical performance
 
