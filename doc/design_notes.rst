@@ -1615,6 +1615,15 @@ CPU with seven extractions
    CPU-minutes (90 min 2 s user, 1 min 13 s system); the cause of the
    higher CPU on the quiet machine was not traced.
 
+   A clean clone of 49f9784 (documents only on top of those) passed on
+   another host in 2325 s of wall time and 233.4 CPU-minutes (233 min
+   27 s user, 1 min 40 s system), over the 150-minute budget. On that
+   host, with nothing else running, the single dc run above took 496 s of
+   CPU (498 s of wall time) against 222 to 267 s, so the host ran ngspice
+   about twice as slowly. Only documents changed since c8d3ca6, so the
+   rise comes from the host, and the 150-minute budget holds only on
+   hosts as fast as the earlier ones.
+
 DC gain on the drawn path
    dc's bitstream means at tt moved from 0.39952 / -0.40048 to 0.39663 /
    -0.39808, and the model's from 0.40192 to 0.39886, so the two still

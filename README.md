@@ -104,8 +104,11 @@ configuration in 1132 s of wall time and 82.4 CPU-minutes (81 min 21 s
 user, 1 min 4 s system). A third, of c8d3ca6 (documents only on top), with
 nothing else running on the machine, gave identical values again in
 1068 s of wall time and 91.3 CPU-minutes (90 min 2 s user, 1 min 13 s
-system). Budget against this higher figure; why the quiet run spent more
-CPU than the shared ones was not traced.
+system). Why the quiet run spent more CPU than the shared ones was not
+traced. A fourth, of 49f9784 (documents only on top), passed on a host
+that ran ngspice about twice as slowly, in 2325 s of wall time and
+233.4 CPU-minutes, over the 150-minute budget (design notes, CPU with
+seven extractions).
 
 ### Layout
 
